@@ -1,6 +1,7 @@
 * troika_pa bias start-up, vcas charge and all-cell switch-on
 .include ../ip/pa_top.spice
 .include ../ip/pa_core.spice
+.include ../ip/pa_core_wires.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
@@ -42,12 +43,12 @@ Rln_slow rfoutn_slow 0 50
 
 .control
 save v(bias_en) v(cas_en) v(cell_en) v(xdut.vcas) v(bias_en_slow) v(cas_en_slow) v(xslow.vcas)
-save @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xslow.xbias.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xslow.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 0.2n 12.5u 0 2n
 
 * Reference current is the drain current of XMN2, the branch through the resistor.
-let iref = @m.xdut.xbias.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
-let iref_slow = @m.xslow.xbias.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let iref = @m.xdut.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let iref_slow = @m.xslow.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
 let vcas = v(xdut.vcas)
 let vcas_slow = v(xslow.vcas)
 write startup.raw bias_en cas_en cell_en vcas iref bias_en_slow cas_en_slow vcas_slow iref_slow

@@ -1,4 +1,4 @@
-.subckt pa_bias bias_en cas_en vdd18 vddpa vbias vcas vss
+.subckt pa_bias_ref bias_en cas_en vdd18 vddpa vbias fgate pgate cen cenb vss
 
 * BIAS_EN LEVEL SHIFTER
 XMBP0 bias_enb bias_en vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -62,27 +62,39 @@ XMR3 rcas rcas knee vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5
 XR2 knee vss vss sky130_fd_pr__res_high_po w=0.35 l=11.3 $ about 0.53 V at 2 Iref, vcas near 1.5 V
 XMN5 fgate cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* replica stack off
+* While cas_en is low the mirror currents are dumped to vss. Left open, their
+* drains would rise to VDDPA and kick pgate through the triode Cgd when cas_en
+* rises.
+XMD1 stack cen vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends pa_bias_ref
+
+.subckt pa_vcas_follower fgate pgate cen cenb sense force vddpa vss
+* The follower senses and drives vcas through separate ports, which pa_bias
+* joins, so that the loop bench can open the loop between them.
+
 * VCAS FOLLOWER
 * Flipped follower. XMF1 runs at the replica's current, so vcas sits on rcas,
 * and its drain drives the PMOS XMF2 that sources the cg charge.
 XMP7 fsrc pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 Iref, as XMR2
 XMP8 fdrv cenb fsrc vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF1 fdrv fgate vcas vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMF2 vcas fdrv vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ several mA at 1 V overdrive
+XMF1 fdrv fgate sense vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMF2 force fdrv vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ several mA at 1 V overdrive
 XMP9 fdrv cen vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP10 tail_in pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Iref
 XMP11 tail cenb tail_in vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1 tail tail vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2 vcas tail vss vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 16 Iref, XMF2 idles near 0.4 mA
-XCV vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+XMT2 force tail vss vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 16 Iref, XMF2 idles near 0.4 mA
+XCV force vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 XMN6 tail cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcas off
-* While cas_en is low the three mirror currents are dumped to vss. Left open,
-* their drains would rise to VDDPA and kick pgate through the triode Cgd when
-* cas_en rises.
-XMD1 stack cen vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD2 fsrc cen vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD3 tail_in cen vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN7 vcas cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN7 force cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends pa_vcas_follower
+
+.subckt pa_bias bias_en cas_en vdd18 vddpa vbias vcas vss
+xref bias_en cas_en vdd18 vddpa vbias fgate pgate cen cenb vss pa_bias_ref
+xfollow fgate pgate cen cenb vcas vcas vddpa vss pa_vcas_follower
 .ends pa_bias

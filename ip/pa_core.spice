@@ -13,15 +13,4 @@ xu1 outp outn gp gn cg1 vss pa_unit
 xu4c outp outn gp gn cg4 vss pa_unit
 xu2b outp outn gp gn cg2 vss pa_unit
 xu4d outp outn gp gn cg4 vss pa_unit
-
-* ESTIMATED WIRE LOADS
-* Drain and gate buses run the length of the unit row, about 300 um of wide
-* metal each. Dropped once the extracted core replaces this netlist.
-Cwop outp vss 120f
-Cwon outn vss 120f
-Cwgp gp vss 100f
-Cwgn gn vss 100f
-Cwc1 cg1 vss 20f
-Cwc2 cg2 vss 30f
-Cwc4 cg4 vss 50f
 .ends pa_core
