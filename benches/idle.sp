@@ -31,7 +31,7 @@ Rlp rfoutp 0 50
 Rln rfoutn 0 50
 
 .control
-save v(vddpa) v(vdd18) i(vvddpa) i(vvdd18) v(xdut.vcas)
+save v(vddpa) v(vdd18) i(vvddpa) i(vvdd18) v(xdut.vcas) v(xdut.vbias)
 tran 1n 8u 0 5n
 
 * AVERAGES LATE IN EACH STATE
@@ -44,6 +44,7 @@ meas tran i18_brown avg i(vvdd18) from=7.5u to=8u
 let psupply = -(v(vddpa) * i(vvddpa) + v(vdd18) * i(vvdd18))
 meas tran p_high avg psupply from=5.5u to=6u
 meas tran vcas_high avg v(xdut.vcas) from=5.5u to=6u
+meas tran vbias_high avg v(xdut.vbias) from=5.5u to=6u
 
 let icold = (abs(ipa_cold) + abs(i18_cold)) * 1e6
 let ipd = (abs(ipa_pd) + abs(i18_pd)) * 1e6
@@ -61,5 +62,7 @@ echo "ipd_vdd18_up_ua = $&ipd"
 echo "ipd_brownout_ua = $&ibrown"
 echo "ipd_ua = $&worst"
 echo "pq_high_mw = $&pq"
+echo "vbias_high_v = $&vbias_high"
+echo "vcas_high_v = $&vcas_high"
 .endc
 .end

@@ -23,13 +23,18 @@ XMCP2 cenb cen vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 ad=0.58 as=
 XMCK cenb vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCX cen cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* CONSTANT-GM REFERENCE
-XMN1 ngate ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2 pgate ngate nsrc vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ K = 4
-XR1 nsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=4.15 $ Iref 29 uA at tt
+* THRESHOLD REFERENCE
+* Iref is the Vgs of XMN1 over XR1. The input device's flattest AM-AM sits
+* near one current density at every corner, and Vth over a poly resistor
+* holds Iref within about 10% over process and temperature, where a
+* constant-gm loop spread it 2.8 to 1.
+XMN1 ngate nsrc vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ wide, so Vgs stays near Vth
+XMN2 pgate ngate nsrc vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XR1 nsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=30 $ Iref 29 uA at tt
 XMP1 ngate pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 pgate pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCP pgate vddpa sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ damps the kick from the mirror drains at cas_en
+XCN ngate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ dominant pole of the XMN1 loop
 
 * reference off
 XMN3 ngate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,29 +49,32 @@ XMS3 sense ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.
 XMS4 sense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VBIAS REPLICA
-* The replica's drain sits at vbias, well above the unit's midp, and DIBL at
-* L = 0.15 um adds current, so it is drawn narrower than the 7.2 um that the
-* sizing script gives for 5 Iref at the unit's 20 uA/um.
-XMP4 vbias pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=20 L=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 5 Iref
-XMR1 vbias vbias vss vss sky130_fd_pr__nfet_01v8 W=6.6 L=0.15 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ 6.6 um puts the unit at 1.0 mA a side
+* Three of the unit's 6 um fingers under a cascode whose gate is rcas, the
+* vcas copy of the replica stack, so the replica's drain sits near the
+* unit's midp and vbias is defined from bias_en on, while vcas is still 0 V.
+XMP4 vbias pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=37.16 ps=45.16 $ 8 Iref, about 13 uA/um in the replica
+XMC1 vbias rcas rmid vss sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=105.8 ps=126.96 $ the unit's cascode density
+XMR1 rmid vbias vss vss sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 18 um keeps its own mismatch under 0.6 dB of OP1dB sigma
 XMN4 vbias benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCAS REPLICA STACK
-* Follower copy and cascode replica over a knee resistor. The resistor drop is
-* a multiple of the reference overdrive and stands for the input device's
-* drain at quiescent, so vcas sits near 1.5 V.
+* Follower copy and cascode replica over a knee resistor, enabled by bias_en
+* so that rcas also serves the vbias replica before cas_en. The knee drop
+* stands for the input device's drain at quiescent and puts vcas near 1.65 V.
+* XMR2 and XMF1 are native devices because a 5 V nfet with its source at vcas
+* needs 1.3 V of Vgs with body effect, which leaves XMP5 no headroom at 3.0 V.
+* L = 2 um holds XMF1's leakage in power-down near 0.2 uA at ff_hot.
 XMP5 stack pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 Iref
-XMP6 fgate cenb stack vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 fgate fgate rcas vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMF1
-XMR3 rcas rcas knee vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 1/20 of the unit cascode at 1/20 of its current
-XR2 knee vss vss sky130_fd_pr__res_high_po w=0.35 l=11.3 $ about 0.53 V at 2 Iref, vcas near 1.5 V
-XMN5 fgate cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP6 fgate benb stack vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 fgate fgate rcas vss sky130_fd_pr__nfet_05v0_nvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ copy of XMF1
+XMR3 rcas rcas knee vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 1/20 of the unit cascode
+XR2 knee vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ vcas near 1.6 V
+XMN5 fgate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica stack off
-* While cas_en is low the mirror currents are dumped to vss. Left open, their
-* drains would rise to VDDPA and kick pgate through the triode Cgd when cas_en
-* rises.
-XMD1 stack cen vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* While bias_en is low the mirror current is dumped to vss. Left open, the
+* drain would rise to VDDPA and kick pgate through the triode Cgd.
+XMD1 stack ben vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pa_bias_ref
 
 .subckt pa_vcas_follower fgate pgate cen cenb sense force vddpa vss
@@ -78,8 +86,8 @@ XMD1 stack cen vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=
 * and its drain drives the PMOS XMF2 that sources the cg charge.
 XMP7 fsrc pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 Iref, as XMR2
 XMP8 fdrv cenb fsrc vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF1 fdrv fgate sense vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMF2 force fdrv vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ several mA at 1 V overdrive
+XMF1 fdrv fgate sense vss sky130_fd_pr__nfet_05v0_nvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ native, see XMR2
+XMF2 force fdrv vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=180 L=0.5 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ several mA within the Vsg that vcas leaves at 3.0 V
 XMP9 fdrv cen vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP10 tail_in pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Iref
 XMP11 tail cenb tail_in vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

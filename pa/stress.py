@@ -13,12 +13,14 @@ from pa.rf import MeasureError
 # RATINGS, SKY130 DEVICE DETAILS
 THIN = {("g", "s"): 1.95, ("g", "d"): 1.95, ("d", "s"): 1.95, ("b", "s"): 1.95}
 THICK = {("g", "s"): 5.5, ("d", "s"): 10.5, ("g", "d"): 10.5}
+NATIVE = {("g", "s"): 5.0, ("d", "s"): 5.0, ("g", "d"): 5.0}
 RATINGS = {
     "sky130_fd_pr__nfet_01v8": (("d", "g", "s", "b"), THIN),
     "sky130_fd_pr__nfet_01v8_lvt": (("d", "g", "s", "b"), THIN),
     "sky130_fd_pr__pfet_01v8": (("d", "g", "s", "b"), THIN),
     "sky130_fd_pr__nfet_g5v0d10v5": (("d", "g", "s", "b"), THICK),
     "sky130_fd_pr__pfet_g5v0d10v5": (("d", "g", "s", "b"), THICK),
+    "sky130_fd_pr__nfet_05v0_nvt": (("d", "g", "s", "b"), NATIVE),
     "sky130_fd_pr__cap_mim_m3_1": (("c0", "c1"), {("c0", "c1"): 5.0}),
 }
 UNRATED_PREFIXES = ("sky130_fd_pr__res_",)
