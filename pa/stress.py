@@ -70,8 +70,11 @@ def instance_parts(tokens):
     return words[0], words[1:-1], words[-1]
 
 
-def flatten(subcircuits, top_tokens):
-    """Kit devices under one top instance, with their terminals as top-level node names."""
+def flatten(subcircuits, top_tokens, models=None):
+    """Kit devices under one top instance, with their terminals as top-level node names.
+
+    With models given, devices of other rated models are left out.
+    """
     devices = []
     unrated = []
 
@@ -87,8 +90,9 @@ def flatten(subcircuits, top_tokens):
             resolved = [mapping.get(n, n if n in GROUNDS else f"{path}.{n}") for n in local]
             child_path = f"{path}.{name}"
             if child in RATINGS:
-                terminals = RATINGS[child][0]
-                devices.append((child_path, child, dict(zip(terminals, resolved))))
+                if models is None or child in models:
+                    terminals = RATINGS[child][0]
+                    devices.append((child_path, child, dict(zip(terminals, resolved))))
             elif child.startswith(UNRATED_PREFIXES):
                 unrated.append(child_path)
             else:
@@ -135,13 +139,20 @@ def main(argv=None):
     parser.add_argument("raw", nargs="+")
     parser.add_argument("--dir", required=True, help="run folder holding run.sp and cells.spice")
     parser.add_argument("--top", default="xdut")
+    parser.add_argument("--models", help="comma-separated kit models to rate; default every rated model")
     args = parser.parse_args(argv)
     try:
         subcircuits, top = parse_netlist(read_run_netlist(args.dir))
         chosen = [tokens for tokens in top if tokens[0] == args.top.lower()]
         if len(chosen) != 1:
             raise MeasureError(f"top instance {args.top} found {len(chosen)} times")
-        devices, unrated = flatten(subcircuits, chosen[0])
+        models = None
+        if args.models:
+            models = {f"sky130_fd_pr__{name.strip()}" for name in args.models.split(",")}
+            unknown = sorted(models - set(RATINGS))
+            if unknown:
+                raise MeasureError(f"no rating for {', '.join(unknown)}")
+        devices, unrated = flatten(subcircuits, chosen[0], models)
         plots = []
         for path in args.raw:
             for plot in read_raw(path):

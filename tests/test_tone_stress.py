@@ -120,3 +120,24 @@ def test_stress_fails_on_missing_node(tmp_path, capsys):
     write_raw(tmp_path / "s.raw", ["time", "v(a)"], [time, time])
     assert stress.main(["--dir", str(tmp_path), str(tmp_path / "s.raw")]) != 0
     assert stress.main(["--dir", str(tmp_path / "none"), str(tmp_path / "s.raw")]) != 0
+
+
+def test_stress_rates_only_the_chosen_models(tmp_path, capsys):
+    stress_case(tmp_path, True)
+    capsys.readouterr()
+    raw = str(tmp_path / "stress_high.raw")
+    assert stress.main(["--models", "cap_mim_m3_1", "--dir", str(tmp_path), raw]) == 0
+    out = capsys.readouterr().out
+    assert "least for cap_mim_m3_1" in out and "least for nfet_01v8" not in out
+    assert "devices rated 2," in out
+
+    # the MIM sees d - g, 2.5 V peak less the 0.2 V gate, against 5 V
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    peak = 1.0 + 1.5 * np.max(np.sin(6e9 * np.linspace(0, 1e-9, 11)))
+    assert float(figures["margin_v"]) == pytest.approx(5.0 - (peak - 0.2), abs=1e-4)
+
+
+def test_stress_refuses_an_unrated_model(tmp_path, capsys):
+    stress_case(tmp_path, True)
+    raw = str(tmp_path / "stress_high.raw")
+    assert stress.main(["--models", "nfet_nokit", "--dir", str(tmp_path), raw]) != 0
