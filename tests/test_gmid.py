@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pa.gmid import read_csv, table, write_csv
+from pa.gmid import flattest_bias, read_csv, table, write_csv
 from pa.raw import Plot
 from pa.sizing import at_gm_id, size, vgs_at_density
 
@@ -54,3 +54,39 @@ def test_sizing_on_square_law_tables():
     assert vgs_at_density(columns, 2e-6) == pytest.approx(0.7, abs=0.005)
     assert sizes["cascode_vgs_peak_v"] == pytest.approx(0.8, abs=0.01)
     assert sizes["cascode_vgs_peak_v"] > sizes["cascode_vgs_idle_v"]
+
+
+def quartic_columns(knee):
+    # I''' of v - (v - knee)^4 is zero at the knee, so its AM-AM is flattest there
+    vgs = np.arange(0.0, 2.0, 0.002)
+    drain = vgs - (vgs - knee) ** 4
+    return {"vgs": vgs, "id_per_w": drain}
+
+
+@pytest.mark.parametrize("knee", [0.7, 1.1])
+def test_flattest_bias_finds_the_third_derivative_zero(knee):
+    bias, density, worst = flattest_bias(quartic_columns(knee), np.linspace(0.02, 0.3, 8))
+    assert bias == pytest.approx(knee, abs=0.003)
+    assert density == pytest.approx(knee, abs=0.003)
+    assert abs(worst) < 0.02
+
+
+def test_flattest_bias_on_square_law_ends_where_clipping_ends():
+    # a square law has no odd terms once the swing stays above threshold (0.5 V + 0.3 V)
+    bias, _, worst = flattest_bias(table(square_law_plot(1.0), 1.0))
+    assert bias == pytest.approx(0.8, abs=0.015)
+    assert abs(worst) < 0.01
+
+
+def test_flattest_bias_fails_when_the_gain_never_turns():
+    vgs = np.arange(0.0, 2.0, 0.01)
+    with pytest.raises(ValueError):
+        flattest_bias({"vgs": vgs, "id_per_w": np.exp(vgs)})
+
+
+def test_flattest_bias_refuses_a_narrow_or_garbled_table():
+    columns = quartic_columns(0.7)
+    with pytest.raises(ValueError):
+        flattest_bias({"vgs": columns["vgs"][:5], "id_per_w": columns["id_per_w"][:5]})
+    with pytest.raises(ValueError):
+        flattest_bias({"vgs": columns["vgs"][::-1], "id_per_w": columns["id_per_w"]})
