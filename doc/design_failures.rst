@@ -96,3 +96,69 @@ Clock gate unknown at reset
 A reset that starts low without a falling edge left the clock gate's enable unknown in Icarus, and
 the gated flip-flops never saw a clean edge. The gate now opens while reset is asserted, so every
 output is defined 30 ns after time zero.
+
+Gain sag at ss_hot from a starved input device
+----------------------------------------------
+
+With vbias and vcas forced from sources in a scratch copy of the tone bench at ss_hot, vcas alone
+moved OP1dB from 11.7 dBm (1.35 V) to 16.6 dBm (1.65 V) at vbias 0.80 V, and Psat from 16.2 to
+18.4 dBm. The first cut's vcas was 1.30 V at ss_hot, so the input drains sat near 0.39 V at
+quiescent and the input devices fell into triode at every current peak. The bias density alone
+could not close ss_hot. vcas now sits at 1.60 V there (startup bench, ``vcas_v``).
+
+vcas held down by the follower's headroom
+-----------------------------------------
+
+The follower copy XMR2 and the follower XMF1 were 5 V nfets with their sources at vcas, and body
+effect gave them 1.26 V of Vgs. At 3.0 V that left the stack's current source about 0.2 V, and
+vcas read 1.36 V at ss_hot and 1.38 V at ss_cold while rcas was higher (tone bench run log). Both
+are now native devices (0.82 V of Vgs at L = 2 um). The follower's output device XMF2 also needed
+less Vsg, and was widened from 60 um to 180 um.
+
+Droop after the native follower
+-------------------------------
+
+With an 8 um native XMF1 the follower's gain fell and vcas drooped 200 to 230 mV when all seven
+units switched on (startup bench, ``vcas_droop_mv``). A 32 um XMF1 and the 180 um XMF2 bring it
+to 8 mV at tt, 17 mV at ss_hot and 12 mV at ff_hot. At ss_cold it is still 111 mV, because vcas
+there is highest while the follower's headroom is least. A 300 um XMF2 gave 79 mV at ss_cold but
+slowed vcas at ss_hot to 59 ns, and was not kept.
+
+Native follower leakage in power-down
+-------------------------------------
+
+In power-down XMF1 sits with its gate and source at 0 V and its drain pulled to VDDPA. An 8 um by
+1 um native device leaked 1.27 uA at ff_hot in a scratch deck, against 0.21 uA at L = 2 um, so both
+native devices are drawn at L = 2 um. ``ipd_ua`` is 0.96 uA at ff_hot (idle bench).
+
+Constant-gm current over the corners
+------------------------------------
+
+The first cut's constant-gm reference gave 17.2 uA at ss_cold, 29.3 uA at tt, 30.4 uA at ss_hot
+and 47.8 uA at ff_hot (startup bench, ``iref_ua``), while the input device's flattest AM-AM sits
+near one current density at every corner. The Vgs of a wide 5 V nfet over a res_high_po resistor
+gives 25.7 to 31.1 uA over the same corners, because the threshold and the resistor fall and rise
+together with process.
+
+Replica fault no longer caught
+------------------------------
+
+The planted fault that drew the old replica at L = 0.5 um raised the quiescent power of the new
+cascoded replica only to 78.8 mW at tt (idle bench), under the 80 mW row. The new replica's
+current is set by its mirror and its drain by the cascode, so the length slip moves vbias less.
+The fault now leaves the replica at one finger instead of three, which gives 108.8 mW.
+
+Stress over the wake-up took too long
+-------------------------------------
+
+The first stress_wake deck kept every node over 1.5 us and wrote 650 MB in 7 minutes at tt. The
+5 V devices kept more than 1.6 V of margin in that run, so the deck keeps only the nodes of the
+thin devices and the MIMs, which the post script rates alone, and runs for 1 us.
+
+Flattest bias found in deep strong inversion
+--------------------------------------------
+
+The first search for the flattest AM-AM took the bias with the least gain deviation over the
+whole table, and at ss_cold it picked 1.5 V, where velocity saturation flattens the gain far past
+any class-AB point. The search now scans up from low bias and stops where expansion turns into
+compression (``make gmid``).
