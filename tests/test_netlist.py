@@ -1,0 +1,50 @@
+import pytest
+
+from pa import netlist
+
+EXTRACTED = """* a, extracted
+.subckt a d1 g1 s1 vss
+X0 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 ad=0.9 pd=6.3 as=1.2 ps=7 w=6 l=0.15
+X1 s1 g1 d1 vss sky130_fd_pr__nfet_01v8 ad=1.5 pd=8 as=0.9 ps=6.3 w=6 l=0.15
+X2 d1 g1 s1 vss sky130_fd_pr__nfet_01v8 ad=0.9 pd=6.3 as=1.2 ps=7 w=6 l=0.5
+X3 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.5 pd=10.3 as=0 ps=0 w=10 l=0.5
+X4 g1 vss sky130_fd_pr__cap_mim_m3_1 l=32 w=32
+Cw0 d1 vss 2.5e-15
+.ends a
+"""
+
+
+def devices(text):
+    return [netlist.parse_device(line) for line in text.splitlines() if netlist.parse_device(line)]
+
+
+def test_fingers_merge_either_way_round():
+    merged, read, written = netlist.merge(EXTRACTED)
+    assert (read, written) == (4, 2)
+    first, other = devices(merged)
+    assert first[1] == ["d1", "g1", "s1", "vss"]
+    assert first[3]["w"] == pytest.approx(12) and first[3]["nf"] == 2
+    # the swapped finger's source area is the merged drain's
+    assert first[3]["ad"] == pytest.approx(0.9 + 0.9)
+    assert first[3]["as"] == pytest.approx(1.2 + 1.5)
+    assert first[3]["ps"] == pytest.approx(7 + 8)
+    # another length is another device
+    assert other[3]["l"] == pytest.approx(0.5) and other[3]["nf"] == 1
+
+
+def test_tied_off_dummy_is_dropped_and_the_rest_kept():
+    merged, _, _ = netlist.merge(EXTRACTED)
+    assert "X3 " not in merged
+    assert "X4 g1 vss sky130_fd_pr__cap_mim_m3_1 l=32 w=32" in merged
+    assert "Cw0 d1 vss 2.5e-15" in merged
+    assert merged.index(".subckt") < merged.index("X0") < merged.index(".ends")
+
+
+def test_garbled_or_empty_netlists_fail(tmp_path):
+    with pytest.raises(netlist.NetlistError):
+        netlist.merge(EXTRACTED.replace("w=6 l=0.15\nX1", "w=6 l=zero\nX1"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.merge(".subckt a b\nR1 a b 1k\n.ends a\n")
+    assert netlist.main([str(tmp_path / "absent.spice"), "--out", str(tmp_path / "m.spice")]) != 0
+    (tmp_path / "bare.spice").write_text("X0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+    assert netlist.main([str(tmp_path / "bare.spice"), "--out", str(tmp_path / "m.spice")]) != 0
