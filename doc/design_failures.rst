@@ -96,3 +96,23 @@ Clock gate unknown at reset
 A reset that starts low without a falling edge left the clock gate's enable unknown in Icarus, and
 the gated flip-flops never saw a clean edge. The gate now opens while reset is asserted, so every
 output is defined 30 ns after time zero.
+
+vcas follower ringing at light load
+-----------------------------------
+
+The loop bench gave the vcas follower 18.4 degrees of phase margin at tt with no cell on, 26.8
+degrees with the 1x cell and 50.9 degrees with every cell on. The pole at the follower's drive node
+(fdrv, mostly the gate of XMF2) lies near 55 MHz, below the 240 MHz crossover that 5 pF at vcas
+gives. The full load fares better because each cg bypass sits behind its enable switch, and that
+series resistance adds a zero.
+
+We tried the other levers in a scratch copy of the loop and startup decks with the sizes as
+parameters. A larger bare capacitor helped little (27 degrees with no cell at 20 pF) and lowered
+the full-load margin. A series RC from fdrv to VDDPA lifted the margin above 60 degrees but raised
+the droop from 28 mV to 47 mV at tt, because it takes loop gain from the band of the cell
+switch-on.
+
+XCV was given a series res_high_po of about 230 ohm and grew from 5 pF to 7.2 pF. Its zero near
+100 MHz gives the light loads the same phase lead. The least margin is now 62.5 degrees at tt and
+64.2 degrees at ss_cold (loop bench), the droop is unchanged, and vcas settles within 1% in 5.4 ns
+at tt instead of 17.7 ns because the ringing after cas_en is gone (startup bench).

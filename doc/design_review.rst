@@ -101,3 +101,11 @@ Findings
        its bench fails when gain or phase at any swept point departs from the transistors by more than
        a stated limit.
      - Not covered yet. The model is pending with this rule in its entry.
+   * - R16
+     - The vcas follower is a feedback loop that drives 5 pF plus up to seven 2 pF cascode-gate
+       bypasses through the enable switches, and only its step response is run.
+     - medium
+     - A loop-gain bench that breaks the loop between the follower's sense and force ports, at every
+       corner, with the smallest and the largest load.
+     - loop bench, ``loop_pm_deg`` (least phase margin with no cell, the 1x cell and every cell on),
+       held at 45 degrees or more by the project row vcas_loop of signoff/pa.toml at every corner.
