@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac sp tone tone_med stress wake idle startup
 
-.PHONY: all gmid rtl results check test signoff clean
+.PHONY: all gmid rtl results check test signoff crossings clean
 
 all: gmid rtl results
 
@@ -42,6 +42,24 @@ check: gmid test
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
 	$(MAKE) signoff
+
+# CORNER CROSSINGS
+# Outside CI. Two crossings run at once, one ngspice thread each, and a failed
+# bench is recorded in the note before the target fails.
+CROSSINGS = ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES = startup loop ac tone stress wake
+
+crossings: rtl
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(MAKE) --no-print-directory -j 2 $(CROSSINGS:%=build/crossings/%.log)
+	$(PYTHON) -m pa.crossings --config crossings/pa_crossings.toml --runs build/crossings \
+	  --doc doc/crossings.rst --benches "$(CROSSING_BENCHES)" $(CROSSINGS)
+
+build/crossings/%.log:
+	echo "$(SIGNOFF) sim crossings/pa_crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 --out build/crossings/$*" > build/crossings/$*.cmd
+	start=$$(date +%s); sh build/crossings/$*.cmd > $@ 2>&1; echo $$? > build/crossings/$*.status; \
+	  echo $$(( $$(date +%s) - start )) > build/crossings/$*.seconds
 
 clean:
 	rm -rf build

@@ -1,0 +1,121 @@
+import pytest
+
+from pa import crossings
+
+LIMITS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[spec]]
+name = "gain_high"
+figure = "ac.gain_high_db"
+min = 10
+about = "high-mode gain"
+"""
+
+CONFIG = """
+include = "limits.toml"
+
+[[corner]]
+name = "cold"
+process = "ss"
+vdd = 3.0
+temp = -40
+params = {vdd_logic = 1.6}
+
+[[spec]]
+name = "vcas_loop"
+figure = "loop.loop_pm_deg"
+min = 45
+about = "loop margin"
+"""
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| high-mode gain | at least 10 | 14.7 | dB | cold | 14.7 | 14.7 | met on the schematic |
+| loop margin | at least 45 | 30.1 | deg | cold | 30.1 | 30.1 | missed on the schematic |
+"""
+
+
+def project(tmp_path, monkeypatch, log, status="0", table=TABLE):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "crossings.toml").write_text(CONFIG)
+    (tmp_path / "note.rst").write_text("Note\n====\n\nOur words.\n\n" + crossings.MARKER + "\nold results\n")
+    runs = tmp_path / "runs"
+    (runs / "cold" / "spec").mkdir(parents=True)
+    (runs / "cold.cmd").write_text("signoff sim crossings.toml ac loop --corner cold\n")
+    (runs / "cold.log").write_text(log)
+    (runs / "cold.status").write_text(status + "\n")
+    (runs / "cold.seconds").write_text("90\n")
+    (runs / "cold" / "spec" / "table.md").write_text(table)
+    (runs / "cold" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngain_high,cold,14.7,dB,schematic\n")
+
+
+def generate(benches="ac loop"):
+    return crossings.main(["--config", "crossings.toml", "--runs", "runs", "--doc", "note.rst",
+                           "--benches", benches, "cold"])
+
+
+def result_lines(tmp_path):
+    text = (tmp_path / "note.rst").read_text()
+    return text, {line.split()[1]: line for line in text.splitlines() if line.startswith(("ac ", "loop "))}
+
+
+def test_rows_judged_and_prose_kept(tmp_path, monkeypatch, capsys):
+    project(tmp_path, monkeypatch, "ac cold: gain_high_db=14.7, s11_db=-29.6\n"
+                                   "loop cold: pm_one_deg=30.1, loop_pm_deg=30.1\nrow gain_high, met\n", status="1")
+    assert generate() == 1
+    assert capsys.readouterr().err == "crossings: cold missed vcas_loop\n"
+    text, lines = result_lines(tmp_path)
+    assert text.startswith("Note\n====\n\nOur words.") and "old results" not in text
+    assert "from the schematic" in text and "3.0 V" in text and "1.6 V" in text and "1.5 min" in text
+    assert lines["gain_high_db"].split()[-2:] == ["(gain_high)", "met"]
+    assert lines["loop_pm_deg"].split()[-2:] == ["(vcas_loop)", "missed"]
+    assert lines["s11_db"].split() == ["ac", "s11_db", "-29.6"]
+
+
+def test_every_row_met_passes(tmp_path, monkeypatch):
+    project(tmp_path, monkeypatch, "ac cold: gain_high_db=14.7\nloop cold: loop_pm_deg=61.0\n",
+            table=TABLE.replace("30.1", "61.0").replace("missed", "met"))
+    assert generate() == 0
+
+
+def test_failed_bench_is_recorded_and_fails(tmp_path, monkeypatch):
+    project(tmp_path, monkeypatch, "ac cold: gain_high_db=14.7\n"
+                                   "loop cold: loop: the loop gain never crosses 0 dB; see runs\n", status="1")
+    assert generate() == 1
+    text, _ = result_lines(tmp_path)
+    assert "never crosses 0 dB" in text and "exited with 1" in text
+
+
+def test_bench_with_no_line_fails(tmp_path, monkeypatch):
+    project(tmp_path, monkeypatch, "ac cold: gain_high_db=14.7\n")
+    assert generate() == 1
+    assert "no result" in (tmp_path / "note.rst").read_text()
+
+
+def test_missing_run_record_fails(tmp_path, monkeypatch):
+    project(tmp_path, monkeypatch, "")
+    (tmp_path / "runs" / "cold.status").unlink()
+    assert generate() == 1
+    assert "no run record" in (tmp_path / "note.rst").read_text()
+
+
+def test_note_without_marker_fails(tmp_path, monkeypatch):
+    project(tmp_path, monkeypatch, "ac cold: gain_high_db=14.7\n")
+    (tmp_path / "note.rst").write_text("Note\n")
+    assert generate() == 1
+    assert (tmp_path / "note.rst").read_text() == "Note\n"
+
+
+def test_unknown_crossing_fails(tmp_path, monkeypatch):
+    project(tmp_path, monkeypatch, "ac cold: gain_high_db=14.7\n")
+    with pytest.raises(SystemExit):
+        crossings.main(["--config", "crossings.toml", "--runs", "runs", "--doc", "note.rst"])
+    assert crossings.main(["--config", "crossings.toml", "--runs", "runs", "--doc", "note.rst",
+                           "--benches", "ac", "hot"]) == 1
