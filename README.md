@@ -71,7 +71,7 @@ inductor model, and they stay outside the drawn core.
 |---|---|
 | `make` | gm/ID tables and first-cut sizes, the co-simulated RTL, and the typical results table |
 | `make check` | pytest, then `signoff run` on every configuration in signoff/ (the test command of CI) |
-| `make crossings` | each block's shortest bench at the corner crossings, outside CI, recorded in doc/crossings.rst (about 14 minutes) |
+| `make crossings` | each block's shortest bench at the corner crossings, outside CI, recorded in doc/crossings.rst (about 15 minutes) |
 | `.ci/run` | installs what the checks use and runs `make check` with an empty HOME |
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the
