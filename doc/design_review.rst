@@ -133,11 +133,13 @@ Findings
      - project row ``op1db_mismatch`` (tone bench, 30 fixed-seed samples at tt, every sample at least
        13 dBm).
    * - R16
-     - The vcas follower is a feedback loop driving 5 pF and up to seven cascode-gate bypasses, and
-       only its step response was run.
+     - The vcas follower is a feedback loop that drives 5 pF plus up to seven 2 pF cascode-gate
+       bypasses through the enable switches, and only its step response is run.
      - medium
-     - LOOP_FIX
-     - LOOP_COVER
+     - A loop-gain bench that breaks the loop between the follower's sense and force ports, at every
+       corner, with the smallest and the largest load.
+     - loop bench, ``loop_pm_deg`` (least phase margin with no cell, the 1x cell and every cell on),
+       held at 45 degrees or more by the project row vcas_loop of signoff/pa.toml at every corner.
    * - R17
      - High-mode quiescent power ran from 8.2 mA at ss_cold to 102.8 mW at ff_hot.
      - medium
