@@ -182,3 +182,14 @@ XCV was given a series res_high_po of about 230 ohm and grew from 5 pF to 7.2 pF
 100 MHz gives the light loads the same phase lead. The least margin is now 62.5 degrees at tt and
 64.2 degrees at ss_cold (loop bench), the droop is unchanged, and vcas settles within 1% in 5.4 ns
 at tt instead of 17.7 ns because the ringing after cas_en is gone (startup bench).
+
+Loop margin after the wider follower
+------------------------------------
+
+With the native XMF1 and the 180 um XMF2 the loop bench fell to 44.9 degrees at tt and 32.5 degrees
+at ff_hot with every cell on, because the wider XMF2 loads the drive node. A larger series
+resistor (460 ohm) gained 3 degrees, a 120 um XMF2 gained 6 degrees at ff_hot but raised the ss_cold
+droop to 143 mV, and a Miller capacitor from the drive node to vcas made it worse at every corner.
+XCV grew to 39 pF (140 um) behind the 230 ohm resistor. The least margin is now 46.4 degrees at
+ff_hot, 54.9 at tt and 69.4 at ss_hot, and the ss_cold droop fell to 98 mV (loop and startup
+benches).

@@ -93,12 +93,13 @@ XMP10 tail_in pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.1
 XMP11 tail cenb tail_in vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT1 tail tail vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMT2 force tail vss vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 16 Iref, XMF2 idles near 0.4 mA
-* The drive node's pole near 55 MHz sits below the crossover that a bare
-* capacitor at vcas gives, so XCV is given a series resistor. Its zero near
-* the crossover restores the phase that the light loads lack, as the enable
-* switches in series with the cg bypasses do for the full load.
-XRZ force cz vss sky130_fd_pr__res_high_po w=5.73 l=2.7 $ about 230 ohm, zero near 100 MHz
-XCV cz vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pF, lifts the 1x-cell margin to 60 deg and holds the droop
+* The drive node's pole sits below the crossover that a bare capacitor at
+* vcas gives, so XCV is given a series resistor. Its zero restores the phase
+* that the light loads lack, as the enable switches in series with the cg
+* bypasses do for the full load. The wide XMF2 lowers that pole further, and
+* at ff_hot with every cell on only a large XCV keeps 45 degrees.
+XRZ force cz vss sky130_fd_pr__res_high_po w=5.73 l=2.7 $ about 230 ohm
+XCV cz vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 39 pF, 46 deg at ff_hot with every cell on
 XMN6 tail cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcas off
