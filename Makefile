@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac sp tone tone_med stress wake idle startup
 
-.PHONY: all gmid rtl results check test signoff clean
+.PHONY: all gmid rtl gds results check test signoff clean
 
 all: gmid rtl results
 
@@ -23,6 +23,11 @@ build/rtl/pa_seq_cosim.vvp: rtl/pa_seq.sv benches/pa_seq_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pa_seq_cosim -o $@ \
 	  $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v rtl/pa_seq.sv benches/pa_seq_cosim.sv
 
+gds: build/gds/pa_core.gds
+
+build/gds/pa_core.gds: layout/pa_core.py ip/pa_enable.spice
+	$(PYTHON) layout/pa_core.py --out $@
+
 results: rtl
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/pa.toml $$bench --corner tt --samples 0 > build/$$bench.tt.log || exit 1; \
@@ -32,7 +37,7 @@ results: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
