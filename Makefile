@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac sp tone tone_med stress wake idle startup
 
-.PHONY: all gmid rtl gds results check test signoff clean
+.PHONY: all gmid rtl gds png results check test signoff clean
 
 all: gmid rtl results
 
@@ -27,6 +27,11 @@ gds: build/gds/pa_core.gds
 
 build/gds/pa_core.gds: layout/pa_core.py ip/pa_enable.spice
 	$(PYTHON) layout/pa_core.py --out $@
+
+png: doc/pa_core_layout.png
+
+doc/pa_core_layout.png: build/gds/pa_core.gds layout/pa_core_png.py
+	klayout -zz -r layout/pa_core_png.py
 
 results: rtl
 	for bench in $(BENCHES); do \

@@ -1,0 +1,19 @@
+"""Render build/gds/pa_core.gds to a PNG with the kit's layer colours. Run with klayout -zz -r."""
+
+import os
+
+import pya
+
+source = os.environ.get("GDS", "build/gds/pa_core.gds")
+target = os.environ.get("PNG", "doc/pa_core_layout.png")
+
+view = pya.LayoutView()
+view.load_layout(source, 0)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+view.save_image(target, 1600, 380)
+print(f"wrote {target}")
