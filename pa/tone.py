@@ -61,7 +61,7 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, required=True)
     parser.add_argument("--window-periods", type=int, default=10)
     parser.add_argument("--pae-at-dbm", type=float)
-    parser.add_argument("--vds-nodes", default="v(xdut.xcore.xu*.midp),v(xdut.xcore.xu*.midn)")
+    parser.add_argument("--vds-nodes", default="v(xdut.xcore.xu*.mid[pn]),v(xdut.xcore.xu*_mid[pn])")
     args = parser.parse_args(argv)
 
     try:

@@ -8,7 +8,7 @@ F0 = 1e9
 STEP = 10e-9
 
 
-def tone_raw(path, gains, amplitudes, drop=None):
+def tone_raw(path, gains, amplitudes, drop=None, rename=None):
     time = np.linspace(0, len(gains) * STEP, int(round(len(gains) * STEP * F0 * 40)) + 1)
     step = np.minimum((time // STEP).astype(int), len(gains) - 1)
     carrier = np.sin(2 * np.pi * F0 * time)
@@ -25,6 +25,8 @@ def tone_raw(path, gains, amplitudes, drop=None):
     }
     if drop:
         columns.pop(drop)
+    for old, new in (rename or {}).items():
+        columns = {name.replace(old, new): values for name, values in columns.items()}
     write_raw(path, list(columns), list(columns.values()))
 
 
@@ -66,6 +68,17 @@ def test_tone_pae_at_output_power(tmp_path, capsys):
     # 3 dBm lies halfway between the 2 dBm and 4 dBm output steps.
     step_pae = [100 * 1e-3 * (10 ** ((p + 6) / 10) - 10 ** (p / 10)) / 0.066 for p in (-4.0, -2.0)]
     assert figures["pae_3dbm_pct"] == pytest.approx(np.mean(step_pae), rel=0.02)
+
+
+def test_tone_finds_extracted_drain_nodes(tmp_path, capsys):
+    # An extracted core names the inner node xu1_midp where the schematic has xu1.midp.
+    levels_dbm = np.array([-4.0, -2.0, 0.0, 2.0, 4.0])
+    amplitudes = np.sqrt(8 * 100 * 1e-3 * 10 ** (levels_dbm / 10))
+    gains = np.sqrt(10 ** (np.array([15.0, 15.0, 14.5, 13.5, 12.0]) / 10) / 4)
+    tone_raw(tmp_path / "x.raw", gains, amplitudes, rename={"xu1.midp": "xu1_midp", "xu1.midn": "xu1_midn"})
+    code, figures = run_tone(tmp_path / "x.raw", capsys)
+    assert code == 0
+    assert figures["vds_min_op1db_v"] == pytest.approx(0.7, abs=1e-6)
 
 
 def test_tone_fails_without_supply_or_file(tmp_path, capsys):
