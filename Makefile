@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac sp tone tone_med stress wake idle startup
 
-.PHONY: all gmid rtl results check test signoff crossings clean
+.PHONY: all gmid rtl gds extract png results check test signoff crossings clean
 
 all: gmid rtl results
 
@@ -23,7 +23,23 @@ build/rtl/pa_seq_cosim.vvp: rtl/pa_seq.sv benches/pa_seq_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s pa_seq_cosim -o $@ \
 	  $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v rtl/pa_seq.sv benches/pa_seq_cosim.sv
 
-results: rtl
+gds: build/gds/pa_core.gds
+
+build/gds/pa_core.gds: layout/pa_core.py ip/pa_enable.spice
+	$(PYTHON) layout/pa_core.py --out $@
+
+extract: build/extracted/pa_core_merged.spice
+
+build/extracted/pa_core_merged.spice: build/gds/pa_core.gds ip/pa_core.spice ip/pa_unit.spice ip/pa_enable.spice pa/netlist.py
+	$(SIGNOFF) extract signoff/pa_core.toml pa_core
+	$(PYTHON) -m pa.netlist build/extracted/pa_core.spice --out $@
+
+png: doc/pa_core_layout.png
+
+doc/pa_core_layout.png: build/gds/pa_core.gds layout/pa_core_png.py
+	klayout -zz -r layout/pa_core_png.py
+
+results: rtl extract
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/pa.toml $$bench --corner tt --samples 0 > build/$$bench.tt.log || exit 1; \
 	done
@@ -32,7 +48,7 @@ results: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extract
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
