@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac sp tone tone_med stress wake idle startup
 
-.PHONY: all gmid rtl gds extract png results check test signoff crossings clean
+.PHONY: all gmid rtl gds extract png results check test signoff crossings extracted-runs clean
 
 all: gmid rtl results
 
@@ -39,7 +39,7 @@ png: doc/pa_core_layout.png
 doc/pa_core_layout.png: build/gds/pa_core.gds layout/pa_core_png.py
 	klayout -zz -r layout/pa_core_png.py
 
-results: rtl extract
+results: rtl
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/pa.toml $$bench --corner tt --samples 0 > build/$$bench.tt.log || exit 1; \
 	done
@@ -48,7 +48,7 @@ results: rtl extract
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl extract
+signoff: rtl gds
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -76,6 +76,22 @@ build/crossings/%.log:
 	echo "$(SIGNOFF) sim crossings/pa_crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 --out build/crossings/$*" > build/crossings/$*.cmd
 	start=$$(date +%s); sh build/crossings/$*.cmd > $@ 2>&1; echo $$? > build/crossings/$*.status; \
 	  echo $$(( $$(date +%s) - start )) > build/crossings/$*.seconds
+
+# EXTRACTED CORE
+# Outside CI. Every bench of signoff/pa.toml on the drawn core's extraction at
+# the four corners, two corners at a time. The results are read into
+# doc/extracted.rst.
+EXTRACTED_CORNERS = tt ss_cold ss_hot ff_hot
+EXTRACTED_BENCHES = ac sp tone tone_med stress stress_wake wake idle startup loop
+
+extracted-runs: rtl extract
+	rm -rf build/extracted_runs
+	mkdir -p build/extracted_runs
+	$(MAKE) --no-print-directory -j 2 $(EXTRACTED_CORNERS:%=build/extracted_runs/%.log)
+
+build/extracted_runs/%.log:
+	-$(SIGNOFF) sim extracted/pa_extracted.toml $(EXTRACTED_BENCHES) --corner $* --samples 0 -j 1 \
+	  --out build/extracted_runs/$* > $@ 2>&1
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 troika_pa device stress through a sequenced wake-up and power-down at full drive
 
 .include ../ip/pa_top.spice
+.include ../ip/pa_core.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param f0 = 2.45e9
@@ -60,10 +61,11 @@ xdut rfinp rfinn rfoutp rfoutn bias_en cas_en en1 en2 en4 vdd18 vddpa 0 pa_top
 save v(rfinn) v(rfinp) v(rfoutn) v(rfoutp) v(vddpa) v(xdut.gn) v(xdut.gp) v(xdut.outn) v(xdut.outp)
 + v(xdut.vbias) v(xdut.vcas) v(xdut.xbias.pgate) v(xdut.xbias.xref.ngate) v(xdut.xbias.xref.rmid)
 + v(xdut.xcore.cg1) v(xdut.xcore.cg2) v(xdut.xcore.cg4) v(xdut.xin.an) v(xdut.xin.ap) v(xdut.xout.mn) v(xdut.xout.mp)
-+ v(xdut.xcore.xu1_midn) v(xdut.xcore.xu1_midp) v(xdut.xcore.xu2a_midn) v(xdut.xcore.xu2a_midp)
-+ v(xdut.xcore.xu2b_midn) v(xdut.xcore.xu2b_midp) v(xdut.xcore.xu4a_midn) v(xdut.xcore.xu4a_midp)
-+ v(xdut.xcore.xu4b_midn) v(xdut.xcore.xu4b_midp) v(xdut.xcore.xu4c_midn) v(xdut.xcore.xu4c_midp)
-+ v(xdut.xcore.xu4d_midn) v(xdut.xcore.xu4d_midp)
++ v(xdut.xcore.xu1.midn) v(xdut.xcore.xu1.midp) v(xdut.xcore.xu2a.midn) v(xdut.xcore.xu2a.midp)
++ v(xdut.xcore.xu2b.midn) v(xdut.xcore.xu2b.midp) v(xdut.xcore.xu4a.midn) v(xdut.xcore.xu4a.midp)
++ v(xdut.xcore.xu4b.midn) v(xdut.xcore.xu4b.midp) v(xdut.xcore.xu4c.midn) v(xdut.xcore.xu4c.midp)
++ v(xdut.xcore.xu4d.midn) v(xdut.xcore.xu4d.midp)
++ v(xdut.xcore.xu4a_midp) v(xdut.xcore.xu4a_midn) v(xdut.xcore.xu2a_midp) v(xdut.xcore.xu2a_midn) v(xdut.xcore.xu4b_midp) v(xdut.xcore.xu4b_midn) v(xdut.xcore.xu1_midp) v(xdut.xcore.xu1_midn) v(xdut.xcore.xu4c_midp) v(xdut.xcore.xu4c_midn) v(xdut.xcore.xu2b_midp) v(xdut.xcore.xu2b_midn) v(xdut.xcore.xu4d_midp) v(xdut.xcore.xu4d_midn)
 tran 25p 1000n 0 25p
 write stress_wake.raw
 .endc

@@ -1,5 +1,6 @@
 * troika_pa high-mode stepped-drive tone at 2.45 GHz
 .include ../ip/pa_top.spice
+.include ../ip/pa_core.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param f0 = 2.45e9
@@ -31,10 +32,11 @@ Rln rfoutn 0 50
 
 .control
 save v(srcp) v(srcn) v(rfinp) v(rfinn) v(rfoutp) v(rfoutn) v(vddpa) v(vdd18) i(vvddpa) i(vvdd18)
-+ v(xdut.xcore.xu4a_midp) v(xdut.xcore.xu4a_midn) v(xdut.xcore.xu2a_midp) v(xdut.xcore.xu2a_midn)
-+ v(xdut.xcore.xu4b_midp) v(xdut.xcore.xu4b_midn) v(xdut.xcore.xu1_midp) v(xdut.xcore.xu1_midn)
-+ v(xdut.xcore.xu4c_midp) v(xdut.xcore.xu4c_midn) v(xdut.xcore.xu2b_midp) v(xdut.xcore.xu2b_midn)
-+ v(xdut.xcore.xu4d_midp) v(xdut.xcore.xu4d_midn)
++ v(xdut.xcore.xu4a.midp) v(xdut.xcore.xu4a.midn) v(xdut.xcore.xu2a.midp) v(xdut.xcore.xu2a.midn)
++ v(xdut.xcore.xu4b.midp) v(xdut.xcore.xu4b.midn) v(xdut.xcore.xu1.midp) v(xdut.xcore.xu1.midn)
++ v(xdut.xcore.xu4c.midp) v(xdut.xcore.xu4c.midn) v(xdut.xcore.xu2b.midp) v(xdut.xcore.xu2b.midn)
++ v(xdut.xcore.xu4d.midp) v(xdut.xcore.xu4d.midn)
++ v(xdut.xcore.xu4a_midp) v(xdut.xcore.xu4a_midn) v(xdut.xcore.xu2a_midp) v(xdut.xcore.xu2a_midn) v(xdut.xcore.xu4b_midp) v(xdut.xcore.xu4b_midn) v(xdut.xcore.xu1_midp) v(xdut.xcore.xu1_midn) v(xdut.xcore.xu4c_midp) v(xdut.xcore.xu4c_midn) v(xdut.xcore.xu2b_midp) v(xdut.xcore.xu2b_midn) v(xdut.xcore.xu4d_midp) v(xdut.xcore.xu4d_midn)
 tran 25p 61.2245n 0 25p
 write tone.raw
 .endc
