@@ -73,8 +73,12 @@ Findings
    * - R8
      - Rows the specification asks for after extraction would be judged on the schematic only.
      - medium
-     - pa_core gets its layout key and a configuration of its own once drawn.
-     - Not covered yet. The layout is pending, and every figure so far is from the schematic.
+     - pa_core is drawn (layout/pa_core.py) and has its own configuration of kind analog. Its
+       extraction misses the stability row (mu below 0 above 3 GHz, see doc/extracted.rst), so the
+       locked rows of signoff/pa.toml still run on the schematic, and extracted/pa_extracted.toml
+       runs every bench on the extraction outside CI.
+     - signoff/pa_core.toml in CI (DRC in both decks, LVS, extraction and the row half_balance).
+       The locked rows on the extracted core are open in ``signoff/pending`` (extracted_signoff).
    * - R9
      - Medium-mode PAE at 3 dBm on the shared load line stays under about 9% even in class B, and
        medium mode cannot carry a 3 dBm OFDM signal.
@@ -137,7 +141,9 @@ Findings
        bypasses through the enable switches, and only its step response is run.
      - medium
      - A loop-gain bench that breaks the loop between the follower's sense and force ports, at every
-       corner, with the smallest and the largest load.
+       corner, with the smallest and the largest load. The vcas reservoir sits behind about 230 ohm,
+       whose zero gives the light loads their phase, and grew to 39 pF once the follower's output
+       device was widened for R14.
      - loop bench, ``loop_pm_deg`` (least phase margin with no cell, the 1x cell and every cell on),
        held at 45 degrees or more by the project row vcas_loop of signoff/pa.toml at every corner.
    * - R17
