@@ -54,8 +54,8 @@ sequencer's own benches are open and listed in `signoff/pending`.
 |---|---|---|
 | pa_unit | ip/pa_unit.spice | nfet_01v8 pseudo-differential pair under two 5 V cascodes with a shared, MIM-bypassed gate |
 | pa_enable | ip/pa_enable.spice | 1.8 V to VDDPA level shifter and the switch pair that ties a cell's cascode gate to vcas or vss |
-| pa_bias | ip/pa_bias.spice | constant-gm reference, vbias replica, vcas replica and source follower, power-down clamps |
-| pa_core | ip/pa_core.spice | seven pa_unit instances in the order 4 2 4 1 4 2 4 and three pa_enable drivers |
+| pa_bias | ip/pa_bias.spice | threshold-referenced current, cascoded vbias replica, vcas replica stack on bias_en (pa_bias_ref), and the vcas follower (pa_vcas_follower) with its sense and force apart |
+| pa_core | ip/pa_core.spice, layout/pa_core.py | seven pa_unit instances in the order 4 2 4 1 4 2 4 and three pa_enable drivers; drawn with gdstk |
 | pa_match_in | ip/pa_match_in.spice | input L-network to the gates and the vbias feed |
 | pa_match_out | ip/pa_match_out.spice | output L-network, VDDPA feed coils and split series capacitors |
 | pa_top | ip/pa_top.spice | the macro: bias, input network, core and output network |
@@ -63,22 +63,27 @@ sequencer's own benches are open and listed in `signoff/pending`.
 
 The mode code is 01 low, 10 medium, 11 high, and 00 keeps bias and vcas up with every cell off.
 Coils are ideal inductors with a series resistor for Q 10 at 2.45 GHz because the kit has no
-inductor model, and they stay outside the drawn core.
+inductor model, and they stay outside the drawn core. ip/pa_core_wires.spice holds the estimated
+bus loads that the schematic of pa_core is simulated with.
 
 ## Building and checking
 
 | command | does |
 |---|---|
-| `make` | gm/ID tables and first-cut sizes, the co-simulated RTL, and the typical results table |
+| `make` | gm/ID tables, the flattest-AM-AM bias at each corner and first-cut sizes, the co-simulated RTL, and the typical results table |
 | `make check` | pytest, then `signoff run` on every configuration in signoff/ (the test command of CI) |
+| `make gds` | draws pa_core into build/gds/pa_core.gds |
+| `make png` | renders doc/pa_core_layout.png from the GDS with KLayout |
+| `make extract` | Magic's extraction of pa_core through `signoff extract`, with parallel fingers merged (build/extracted) |
+| `make extracted-runs` | every bench of signoff/pa.toml on the extracted core at the four corners, outside CI (doc/extracted.rst) |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI, recorded in doc/crossings.rst (about 15 minutes) |
 | `.ci/run` | installs what the checks use and runs `make check` with an empty HOME |
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the
-d_cosim Icarus bridge (ivlng), Icarus Verilog, GNU make, Python 3.11 with NumPy and pytest, and the
-SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, and
-is not a sign-off.
+The project needs these tools on the machine: `signoff` (the sign-off command, which runs KLayout,
+Magic and Netgen for the drawn core), ngspice 45 with the d_cosim Icarus bridge (ivlng), Icarus
+Verilog, GNU make, Python 3.11 with NumPy, pytest and gdstk, and the SKY130 kit under `$PDK_ROOT`.
+`signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is listed in `signoff/pending`, which CI prints, and is not a sign-off.
 
 ## Status
 
