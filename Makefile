@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES = ac sp tone tone_med stress wake idle startup
+BENCHES = ac sp tone tone_med stress stress_wake wake idle startup loop
 
 .PHONY: all gmid rtl gds extract png results check test signoff crossings extracted-runs clean
 

@@ -87,15 +87,20 @@ every failing item is listed in `signoff/pending`, which CI prints, and is not a
 
 ## Status
 
-Every figure so far comes from the schematic, with the kit's junction areas on every MOSFET and
-estimated wire loads on the buses of pa_core. Corners and mismatch run in `signoff run`, and figures that miss there are listed in
-`signoff/pending` with their best value. The behavioural model, the sequencer's self-checking bench,
-its reset test and OpenROAD flow, and the layout of pa_core are not built yet and stand in the same
-list.
+The locked rows of signoff/pa.toml run on the schematic, with the kit's junction areas on every
+MOSFET and estimated wire loads on the buses of pa_core. pa_core is drawn, and signoff/pa_core.toml
+takes it through DRC in KLayout and Magic, LVS, extraction and a row of its own in CI. On its
+extraction the macro misses the stability row (the cascodes' drain-to-source wiring gives a
+negative output conductance above 3 GHz), so the switch of signoff/pa.toml to the extracted core is
+open in `signoff/pending` with what was tried, and doc/extracted.rst gives every bench on the
+extracted core at the four corners. The behavioural model, the sequencer's self-checking bench,
+its reset test and OpenROAD flow are not built yet and stand in the same list.
 
 The power-down current `idle.ipd_ua` counts the transistor-level supplies only. The sequencer runs
 in d_cosim, which draws no supply current, so its clock power joins the figure only once the routed
 sequencer is simulated at transistor level.
 
-See doc/design_review.rst for the findings of the plan's review and the run that covers each, and
-doc/ for the design notes.
+See doc/design_review.rst for the findings of the plan's reviews and the run that covers each,
+doc/design_notes.rst for the bias point and load line, doc/layout.rst for the drawn core,
+doc/crossings.rst for the corner crossings, and doc/design_failures.rst for the failures met on the
+way.
