@@ -1,12 +1,10 @@
 """Phase and gain margin of the vcas follower loop from the loop bench."""
 
-import argparse
 import sys
 
 import numpy as np
 
-from pa.raw import read_raw
-from pa.rf import MeasureError, crossings, print_figures
+from pa.rf import MeasureError, crossings, raw_main
 
 CASES = ("one", "all", "none")
 
@@ -86,10 +84,7 @@ def measure(plot):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--raw", required=True)
-    args = parser.parse_args(argv)
-    return print_figures("loop", lambda: measure(read_raw(args.raw)[0]))
+    return raw_main("loop", measure, argv)
 
 
 if __name__ == "__main__":

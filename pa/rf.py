@@ -1,10 +1,11 @@
 """RF figures from sampled waveforms and S-parameters."""
 
+import argparse
 import sys
 
 import numpy as np
 
-from pa.raw import RawError
+from pa.raw import RawError, read_raw
 
 
 class MeasureError(ValueError):
@@ -21,6 +22,14 @@ def print_figures(tool, compute):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
+
+
+def raw_main(tool, measure, argv=None):
+    """Command line of a post script that reads one raw file and prints its figures."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--raw", required=True)
+    args = parser.parse_args(argv)
+    return print_figures(tool, lambda: measure(read_raw(args.raw)[0]))
 
 
 def fundamental(time, signal, frequency, start, stop):

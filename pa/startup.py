@@ -1,12 +1,10 @@
 """Bias start-up and vcas figures from the startup bench."""
 
-import argparse
 import sys
 
 import numpy as np
 
-from pa.raw import read_raw
-from pa.rf import MeasureError, first_crossing, print_figures, window_mean
+from pa.rf import MeasureError, first_crossing, raw_main, window_mean
 
 
 def logic_edge(time, signal, swing=0.5):
@@ -90,10 +88,7 @@ def measure(plot, tail=100e-9, hold=20e-9):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--raw", required=True)
-    args = parser.parse_args(argv)
-    return print_figures("startup", lambda: measure(read_raw(args.raw)[0]))
+    return raw_main("startup", measure, argv)
 
 
 if __name__ == "__main__":
