@@ -17,36 +17,46 @@ cell, medium runs 1x and 2x, and high runs all three.
           Q 10 coil, MIM          units 4 2 4 1 4 2 4                  Q 10 coil, MIM, VDDPA feed
 ```
 
-## Results at typical
+## Results
 
-Every figure below is from the schematic (no layout is extracted yet), from the `signoff run
-signoff/pa.toml` of `make check` in a clean clone; its report is build/signoff/pa/report.json and
-its decks and logs are under build/signoff/pa/spec/BENCH/CORNER. The worst corner is taken over tt,
-ss_cold, ss_hot and ff_hot, and over 30 mismatch samples for the balance row.
+Every figure below is from the schematic of the whole macro (pa_core with estimated bus loads), from
+the `signoff run signoff/pa.toml` of `.ci/run` on commit bd6b97a, in a clean clone beside a copy of
+the lock (the later commits change documents and signoff/pending only). Its report is
+build/signoff/pa/report.json and its decks and logs are under build/signoff/pa/spec/BENCH/CORNER. The worst corner is taken over tt, ss_cold, ss_hot
+and ff_hot, and over 30 mismatch samples at tt for the balance and mismatch rows. The figures on
+the extracted core are in doc/extracted.rst.
 
-| figure | bench | specification | typical | worst corner |
+| figure | bench | specification or row | typical | worst corner |
 |---|---|---|---|---|
-| high-mode gain | ac | at least 10 dB | 16.3 dB | 13.3 dB (ss_cold) |
-| medium and low-mode gain | ac | | 9.3 dB, -0.1 dB | |
-| input match S11 | ac | | -27.7 dB | |
-| gain balance between halves | ac | at most 0.5 dB | | 0.15 dB (tt, 30 samples) |
-| OP1dB, high mode | tone | at least 13 dBm | 15.2 dBm | 7.9 dBm (ss_hot), open |
-| PAE at OP1dB | tone | at least 15% | 27.1% | 9.8% (ss_hot), open |
-| least input-device Vds at OP1dB | tone | | 0.29 V | 0.13 V (ss_cold) |
+| high-mode gain | ac | at least 10 dB | 14.87 dB | 12.83 dB (ss_hot) |
+| medium and low-mode gain | ac | | 7.85 dB, -1.56 dB | |
+| input match S11 | ac | | -29.9 dB | -22.6 dB (ss_cold) |
+| gain balance between halves | ac | at most 0.5 dB | | 0.11 dB (tt, 30 samples) |
+| OP1dB, high mode | tone | at least 13 dBm | 18.43 dBm | 17.49 dBm (ss_hot) |
+| OP1dB over mismatch | tone | project row, at least 13 dBm | | 18.23 dBm (tt, 30 samples) |
+| PAE at OP1dB | tone | at least 15% | 37.7% | 34.0% (ff_hot) |
+| Psat, high mode | tone | | 19.38 dBm | 18.15 dBm (ss_hot) |
+| least input-device Vds at OP1dB | tone | | 0.27 V | 0.18 V (ss_cold) |
 | medium-mode PAE at 3 dBm (stretch) | tone_med | at least 8% | 5.1% | |
-| stability, least mu | sp | at least 1 | 1.001 | 1.0008 (ff_hot, -40 C) |
-| stress margin at full drive | stress | at least 0 V | 0.24 V | 0.17 V (ss_hot) |
-| wake-up to 0.5 dB of final gain | wake | at most 1000 ns | 584 ns | 625 ns (ss_hot) |
-| least gain step between modes | wake | at least 3 dB | 7.0 dB | 6.9 dB (ff_hot) |
-| 4x enable during a split mode change | wake | own row, at most 0.5 V | 0 V | 0 V |
-| reference start-up to 2% | startup | at most 300 ns | 54 ns | 59 ns (ss_cold) |
-| vcas within 1% after cas_en | startup | | 18 ns | 22 ns (ss_cold) |
-| power-down current | idle | at most 10 uA (ff_hot) | 0.022 uA | 0.14 uA (ff_hot) |
-| high-mode quiescent power | idle | at most 80 mW (tt) | 51.0 mW | |
+| stability, least mu | sp | at least 1 | 1.0011 | 1.0008 (ff_hot, -40 C) |
+| stress margin at full drive | stress | at least 0 V | 0.28 V | 0.17 V (ss_cold) |
+| stress margin through wake-up and power-down at full drive | stress_wake | project row, at least 0 V | 0.27 V | 0.16 V (ss_cold) |
+| wake-up to 0.5 dB of final gain | wake | at most 1000 ns | 591 ns | 637 ns (ss_hot) |
+| least gain step between modes | wake | at least 3 dB | 6.99 dB | 6.94 dB (ss_hot) |
+| 4x enable during a split mode change | wake | project row, at most 0.5 V | 0 V | 0 V |
+| reference start-up to 2% | startup | at most 300 ns | 17 ns | 24 ns (ss_hot) |
+| vcas within 1% after cas_en | startup | | 2.8 ns | 18 ns (ss_cold) |
+| vcas droop, every unit switching on | startup | | 8 mV | 98 mV (ss_cold) |
+| vcas loop phase margin | loop | project row, at least 45 degrees | 54.9 | 46.4 (ff_hot) |
+| power-down current | idle | at most 10 uA (ff_hot) | | 0.96 uA (ff_hot) |
+| high-mode quiescent power | idle | at most 80 mW (tt) | 40.5 mW | 47.5 mW at ff_hot (100 mW design target) |
 | EVM, mask margin, model agreement | model | | not built | |
 
-The sign-off run ends SIGNOFF OPEN. OP1dB and PAE at ss_hot and every row of the model and of the
-sequencer's own benches are open and listed in `signoff/pending`.
+The sign-off run ends SIGNOFF OPEN, with the rows of the model and of the sequencer's own benches
+open and listed in `signoff/pending`. The same run of `signoff run signoff/pa_core.toml` ends SIGNOFF
+PASS: no DRC violation in the kit's KLayout deck or Magic's full rules, LVS matching 77 devices and
+11 ports, 3.34 pF of extracted wiring, the row half_balance at every corner, and the planted layout
+fault caught by LVS. The core is 417 um by 96 um (39,918 um2).
 
 ## Blocks
 
