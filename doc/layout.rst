@@ -109,7 +109,7 @@ deck (one thread) and in Magic's full rules, LVS matches 77 devices and 11 ports
 netlist, and the row half_balance holds at every corner. Its bench, ``benches/core.sp``, biases the
 extracted core from pa_bias and the gate feeds of pa_match_in, holds the drains at VDDPA through
 ammeters and compares the halves' short-circuit transconductance at 2.45 GHz. The extracted halves
-differ by under 1e-11 dB, and each half carries 5.68 mA at tt (the `.ci/run` of commit bd6b97a). The lock check passes with the note
+differ by under 1e-11 dB, and each half carries 5.68 mA at tt (the ``.ci/run`` of commit bd6b97a). The lock check passes with the note
 that the configuration includes no locked limits file.
 
 The planted fault ``tests/faults/drain_via2.patch`` leaves out the via2 array between the N-half
