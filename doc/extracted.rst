@@ -117,6 +117,15 @@ None holds mu at 1. The fix belongs in the cascode's strap layout (shorter overl
 source straps along the fingers) or in a stabilising network that is lossless at 2.45 GHz, and is
 open.
 
+Stress on the extraction
+------------------------
+
+Magic does not keep each device's drain and source in the schematic's order, and pa/netlist.py
+keeps the first finger's order when it merges. pa.stress rates a 5 V device's Vgs at 5.5 V and its
+Vgd at 10.5 V, so a swapped device is judged against the tighter rating on the wrong pair. That can
+only read low, and the margins above are set by the thin devices, whose ratings are the same both
+ways round.
+
 OP1dB and PAE
 -------------
 
