@@ -20,9 +20,10 @@ because the extraction carries the buses' own capacitance. Each corner's command
     signoff sim extracted/pa_extracted.toml ac sp tone tone_med stress stress_wake wake idle startup loop --corner C --samples 0 -j 1 --out build/extracted_runs/C
 
 Every figure below is from the extracted core, read from those logs. No mismatch was run on it.
-stress_wake failed at every corner in this run, because its deck did not yet keep the node of the
-vcas reservoir's series resistor, so there is no stress figure through the wake-up on the extracted
-core.
+stress_wake failed at every corner in that run, because its deck did not yet keep the node of the
+vcas reservoir's series resistor. Once the deck kept it, stress_wake was run again at each corner
+with ``signoff sim extracted/pa_extracted.toml stress_wake --corner C --samples 0 -j 1 --out
+build/exsw_C``.
 
 .. list-table::
    :header-rows: 1
@@ -69,6 +70,12 @@ core.
      - 0.164 V
      - 0.219 V
      - 0.359 V
+   * - stress margin through wake-up and power-down (stress_wake)
+     - project row, at least 0 V
+     - 0.270 V
+     - 0.160 V
+     - 0.213 V
+     - 0.379 V
    * - wake-up (wake)
      - at most 1000 ns
      - 620 ns
