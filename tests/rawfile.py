@@ -18,3 +18,9 @@ def write_raw(path, names, columns, plotname="Transient Analysis", complex_data=
     with open(path, "wb") as handle:
         handle.write(("\n".join(header) + "\n").encode())
         handle.write(np.ascontiguousarray(table, dtype="<f8").tobytes())
+
+
+def printed_figures(out):
+    """The `name = value` lines a post script printed, as floats."""
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in out.splitlines() if " = " in line)}

@@ -3,7 +3,7 @@ import pytest
 
 from pa import loop
 from pa.rf import MeasureError
-from rawfile import write_raw
+from rawfile import printed_figures, write_raw
 
 FREQUENCY = np.logspace(3, 10, 561)
 S = 2j * np.pi * FREQUENCY
@@ -50,9 +50,7 @@ def bench_raw(path, gains, ratio=0.3, drop=None):
 
 def figures_of(path, capsys):
     code = loop.main(["--raw", str(path)])
-    out = capsys.readouterr().out
-    values = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    return code, {name: float(value) for name, value in values.items()}
+    return code, printed_figures(capsys.readouterr().out)
 
 
 def test_two_pole_crossover_and_margin():

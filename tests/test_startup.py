@@ -3,7 +3,7 @@ import pytest
 
 from pa import startup
 from pa.rf import MeasureError
-from rawfile import write_raw
+from rawfile import printed_figures, write_raw
 
 TIME = np.linspace(0, 2e-6, 20001)
 IREF = 30e-6
@@ -44,9 +44,7 @@ def startup_raw(path, tau_ref=20e-9, tau_ref_slow=40e-9, tau_cas=10e-9, tau_cas_
 
 def figures_of(path, capsys):
     code = startup.main(["--raw", str(path)])
-    out = capsys.readouterr().out
-    values = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    return code, {name: float(value) for name, value in values.items()}
+    return code, printed_figures(capsys.readouterr().out)
 
 
 def test_known_settling(tmp_path, capsys):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pa import stress, tone
-from rawfile import write_raw
+from rawfile import printed_figures, write_raw
 
 F0 = 1e9
 STEP = 10e-9
@@ -33,9 +33,7 @@ def tone_raw(path, gains, amplitudes, drop=None, rename=None):
 def run_tone(path, capsys, *extra):
     code = tone.main(["--raw", str(path), "--f0", str(F0), "--step-ns", "10", "--steps", "5",
                       "--window-periods", "5", *extra])
-    out = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    return code, {k: float(v) for k, v in figures.items()}
+    return code, printed_figures(capsys.readouterr().out)
 
 
 def test_tone_compression_and_pae(tmp_path, capsys):
@@ -119,9 +117,9 @@ def stress_case(tmp_path, left_high):
 def test_stress_picks_worst_device_in_either_order(tmp_path, capsys, left_high):
     assert stress_case(tmp_path, left_high) == 0
     out = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    figures = printed_figures(out)
     peak = 1.0 + 1.5 * np.max(np.sin(6e9 * np.linspace(0, 1e-9, 11)))
-    assert float(figures["margin_v"]) == pytest.approx(1.95 - peak, abs=1e-4)
+    assert figures["margin_v"] == pytest.approx(1.95 - peak, abs=1e-4)
     assert ("xdut.xleft.xm1" if left_high else "xdut.xright.xm1") in out
     assert "vds" in out
     assert "least for cap_mim_m3_1" in out
@@ -145,9 +143,9 @@ def test_stress_rates_only_the_chosen_models(tmp_path, capsys):
     assert "devices rated 2," in out
 
     # the MIM sees d - g, 2.5 V peak less the 0.2 V gate, against 5 V
-    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    figures = printed_figures(out)
     peak = 1.0 + 1.5 * np.max(np.sin(6e9 * np.linspace(0, 1e-9, 11)))
-    assert float(figures["margin_v"]) == pytest.approx(5.0 - (peak - 0.2), abs=1e-4)
+    assert figures["margin_v"] == pytest.approx(5.0 - (peak - 0.2), abs=1e-4)
 
 
 def test_stress_refuses_an_unrated_model(tmp_path, capsys):
