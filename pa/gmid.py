@@ -151,8 +151,9 @@ def main():
 
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    tables = {}
     for key in DEVICES:
-        columns = sweep(key, args.corner, work=out)
+        columns = tables[key] = sweep(key, args.corner, work=out)
         write_csv(out / f"{key}.csv", columns)
         print(f"{key}: {len(columns['vgs'])} points, gm/ID {columns['gm_id'].min():.1f} to "
               f"{columns['gm_id'].max():.1f} 1/V, written to {out / (key + '.csv')}")
@@ -160,7 +161,11 @@ def main():
     # FLATTEST AM-AM OF THE INPUT DEVICE AT EACH CORNER
     rows = []
     for name, (process, temp) in CORNERS.items():
-        bias, density, worst = flattest_bias(sweep("nfet_01v8", process, work=out, temp=temp))
+        if (process, temp) == (args.corner, 27):
+            columns = tables["nfet_01v8"]
+        else:
+            columns = sweep("nfet_01v8", process, work=out, temp=temp)
+        bias, density, worst = flattest_bias(columns)
         rows.append(f"{name},{bias:.3f},{density * 1e6:.2f},{worst:.3f}")
         print(f"flattest AM-AM at {name}: vgs {bias:.3f} V, {density * 1e6:.1f} uA/um, "
               f"worst deviation {worst:+.2f} dB up to {AMPLITUDES_V.max():.2f} V")
