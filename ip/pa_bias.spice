@@ -26,15 +26,15 @@ XMCX cen cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=
 * THRESHOLD REFERENCE
 * Iref is the Vgs of XMN1 over XR1. The input device's flattest AM-AM sits
 * near one current density at every corner, and Vth over a poly resistor
-* holds Iref within about 10% over process and temperature, where a
-* constant-gm loop spread it 2.8 to 1.
+* holds Iref at 25.7 to 31.1 uA over the four corners, where a constant-gm
+* loop spread it 2.8 to 1. It still follows the resistor's own corner.
 XMN1 ngate nsrc vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ wide, so Vgs stays near Vth
 XMN2 pgate ngate nsrc vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XR1 nsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=30 $ Iref 29 uA at tt
 XMP1 ngate pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 pgate pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCP pgate vddpa sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ damps the kick from the mirror drains at cas_en
-XCN ngate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ dominant pole of the XMN1 loop
+XCN ngate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ slows ngate, the XMN1 loop's high-impedance node
 
 * reference off
 XMN3 ngate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,7 +60,8 @@ XMN4 vbias benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0
 * VCAS REPLICA STACK
 * Follower copy and cascode replica over a knee resistor, enabled by bias_en
 * so that rcas also serves the vbias replica before cas_en. The knee drop
-* stands for the input device's drain at quiescent and puts vcas near 1.65 V.
+* stands for the input device's drain at quiescent and puts vcas at 1.57 to
+* 1.69 V over the corners.
 * XMR2 and XMF1 are native devices because a 5 V nfet with its source at vcas
 * needs 1.3 V of Vgs with body effect, which leaves XMP5 no headroom at 3.0 V.
 * L = 2 um holds XMF1's leakage in power-down near 0.2 uA at ff_hot.
@@ -68,7 +69,7 @@ XMP5 stack pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 a
 XMP6 fgate benb stack vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR2 fgate fgate rcas vss sky130_fd_pr__nfet_05v0_nvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ copy of XMF1
 XMR3 rcas rcas knee vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 1/20 of the unit cascode
-XR2 knee vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ vcas near 1.6 V
+XR2 knee vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ vcas 1.69 V at tt
 XMN5 fgate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica stack off
