@@ -20,8 +20,8 @@ cell, medium runs 1x and 2x, and high runs all three.
 ## Results
 
 Every figure below is from the schematic of the whole macro (pa_core with estimated bus loads), from
-the `signoff run signoff/pa.toml` of `.ci/run` on commit bd6b97a, in a clean clone beside a copy of
-the lock (the later commits change documents and signoff/pending only). Its report is
+the `signoff run signoff/pa.toml` of `.ci/run` on commit 6723224, in a clean clone beside a copy of
+the lock with an empty HOME. An earlier run on commit bd6b97a gave the same figures. Its report is
 build/signoff/pa/report.json and its decks and logs are under build/signoff/pa/spec/BENCH/CORNER. The worst corner is taken over tt, ss_cold, ss_hot
 and ff_hot, and over 30 mismatch samples at tt for the balance and mismatch rows. The figures on
 the extracted core are in doc/extracted.rst.
