@@ -1,4 +1,7 @@
 * pa_core alone: high-mode quiescent current and 2.45 GHz transconductance of each half
+.include ../ip/pa_bias_ref.spice
+.include ../ip/pa_vcas_follower.spice
+.include ../ip/pa_comp_bias.spice
 .include ../ip/pa_bias.spice
 
 * SUPPLIES

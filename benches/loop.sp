@@ -1,12 +1,9 @@
 * troika_pa vcas follower loop gain with one cell, every cell and no cell on
-.include ../ip/pa_bias.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * LOOP UNDER TEST
-* pa_bias with its follower's sense and force brought out, loaded by the
-* networks and the core as pa_top loads vcas, RF ports terminated. The two
-* halves of pa_bias are no cells of their own, so they come from its schematic
-* by the include above, which a layout key on pa_bias would not replace.
+* pa_bias's blocks with the follower's sense and force brought out, loaded by
+* the networks and the core as pa_top loads vcas, RF ports terminated.
 .subckt loop_fixture bias_en cas_en en1 en2 en4 vdd18 vddpa sense force
 xref bias_en cas_en vdd18 vddpa vbias fgate pgate cen cenb benb ngate ngate qgate qgate 0 pa_bias_ref
 xfollow fgate pgate cen cenb sense force vddpa 0 pa_vcas_follower

@@ -1,11 +1,9 @@
 * troika_pa reference loop gains, transistor reference and threshold reference
-.include ../ip/pa_bias.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * LOOPS UNDER TEST
-* pa_bias with both references' loops brought out at their port pairs, loaded
-* as pa_top loads it, every cell on. The halves of pa_bias are no cells of
-* their own, so they come from its schematic by the include above.
+* pa_bias's blocks with both references' loops brought out at their port
+* pairs, loaded as pa_top loads them, every cell on.
 .subckt ref_loop_fixture bias_en cas_en en vdd18 vddpa qgate qsense ngate nsense
 xref bias_en cas_en vdd18 vddpa vbias fgate pgate cen cenb benb ngate nsense qgate qsense 0 pa_bias_ref
 xfollow fgate pgate cen cenb vcas vcas vddpa 0 pa_vcas_follower

@@ -1,193 +1,3 @@
-.subckt pa_bias_ref bias_en cas_en vdd18 vddpa vbias fgate pgate cen cenb benb ngate nsense qgate qsense vss
-* Each reference's loop closes through a pair of ports, ngate to nsense and
-* qgate to qsense, which pa_bias joins, so that a bench can open it there.
-
-* BIAS_EN LEVEL SHIFTER
-XMBP0 bias_enb bias_en vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBN0 bias_enb bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 V device, VDD18 at 1.95 V is the full nfet_01v8 rating
-XMBN1 benb bias_en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ beats XMBP2 at VDD18 1.6 V
-XMBN2 ben bias_enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBP1 ben benb vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBP2 benb ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice XMBP1 so a ramp favours off
-
-* Without VDD18 both latch inputs are low. XMBK lifts benb and XMBX pulls ben
-* down, so the latch falls to off, also from the on state.
-XMBK benb vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBX ben benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* CAS_EN LEVEL SHIFTER
-XMCP0 cas_enb cas_en vdd18 vdd18 sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCN0 cas_enb cas_en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 V device, VDD18 at 1.95 V is the full nfet_01v8 rating
-XMCN1 cenb cas_en vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCN2 cen cas_enb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCP1 cen cenb vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCP2 cenb cen vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCK cenb vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCX cen cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* THRESHOLD REFERENCE
-* Iref is the Vgs of XMN1 over XR1. The input device's flattest AM-AM sits
-* near one current density at every corner, and Vth over a poly resistor
-* holds Iref at 25.7 to 31.1 uA over the four corners, where a constant-gm
-* loop spread it 2.8 to 1. It still follows the resistor's own corner.
-XMN1 ngate nsrc vss vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ wide, so Vgs stays near Vth
-XMN2 pgate nsense nsrc vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XR1 nsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=30 $ Iref 29 uA at tt
-XMP1 ngate pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2 pgate pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCP pgate vddpa sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ damps the kick from the mirror drains at cas_en
-XCN ngate vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ slows ngate, the XMN1 loop's high-impedance node
-
-* reference off
-XMN3 ngate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP3 pgate ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* START-UP
-* sense stays high until the reference draws current, and XMS1 then turns off.
-* Only XMS4 conducts once started, well under 1 uA.
-XMS1 pgate sense start vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 start ben vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3 sense nsense vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS4 sense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* TRANSISTOR REFERENCE
-* The replica's current is set by nfet_01v8 ratios alone, so it follows the
-* input device and not the resistor corner. XMA1 and XMA2 run near weak
-* inversion at 4 to 1 in current and 1 to 2 in width, so asrc sits a few Ut
-* above vss. XMA3 carries that drop in triode, under the gate of the diode
-* stack XMA4 and XMA5. The current is then a multiple of the nfet's specific
-* current. Every nfet_01v8 in the loop is made of 2/2 um fingers so that the
-* ratios hold at every corner.
-XMA1 agate agate vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5 $ fed 4 times the XMA2 current, so agate is quick
-XMA2 adrn agate asrc vss sky130_fd_pr__nfet_01v8 W=192 L=2 nf=96 ad=27.84 as=28.42 pd=219.84 ps=224.42 $ its gate charge sets the start-up, 390 ns at ss_hot with 512 um
-XMA3 asrc tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMA4 tgate tgate tmid vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ with XMA5, half of XMA3
-XMA5 tmid tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-
-* cascodes and mirror
-* The nfet_01v8 drains must stay under 1.95 V, so XMK2 cascodes XMA2 from
-* kgate, one 5 V Vgs above agate. XMK3 lifts the XMQ3 drain by a similar Vgs,
-* so the three mirror branches see nearly equal Vds at every supply.
-* XMQ3 against XMQ1 trims the level and the temperature slope together, and
-* XMP4 against XMO3 the level alone.
-XMK1 kgate kgate agate vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMK2 qdrn kgate adrn vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMK3 tlift tlift tgate vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMQ1 qdrn qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ long and in strong inversion, for matching
-XMQ2 kgate qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=32 L=8 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86 $ 4 XMQ1
-XMQ3 tlift qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=7 L=8 nf=7 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ 7 of 8 fingers
-
-* The mirror gates load qgate with about 0.5 pF. A native follower drives
-* them from qdrn, so the slow node of the loop is XCD and not the gates.
-XMH1 vddpa qdrn qgate vss sky130_fd_pr__nfet_05v0_nvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMH2 qgate kgate hmid vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMH3 hmid tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ twice the XMA4 current
-XCD qdrn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ sets the follower loop's crossover
-
-* reference off
-XMA6 agate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMA7 tgate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQ4 qgate ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQ5 qdrn ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* start-up
-* tsense stays high until XMS8 sees the pair conduct, and only XMS9 conducts
-* once started. XMS11 holds qdrn down meanwhile, because the follower would
-* otherwise lift qgate back to its clamp. The kick must end as soon as the
-* pair conducts: held until agate is up, it drives the other branches 20 to
-* 40% over their final current, and the loop pulls them back slowly.
-XMS5 qgate tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS11 qdrn tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS6 tstart ben vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS7 tsense kgate smid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS8 smid agate vss vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ releases at a few % of the pair current
-XMS9 tsense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* VBIAS REPLICA
-* XMO1 copies the diode stack into XMO3, so the large replica mirror never
-* loads the reference. XMP4's finger count against XMO3's sets the scale.
-* Three of the unit's 6 um fingers under a cascode whose gate is rcas, the
-* vcas copy of the replica stack, so the replica's drain sits near the
-* unit's midp and vbias is defined from bias_en on, while vcas is still 0 V.
-XMO1 odrn tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ twice the XMA4 current
-XMO2 ogate kgate odrn vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO3 ogate ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ L=4 keeps the replica's mismatch near the first cut's
-XMO4 ogate ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP4 vbias ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=76 L=4 nf=19 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ scale, 19 fingers against XMO3's 2
-XMC1 vbias rcas rmid vss sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ the unit's cascode density
-XMR1 rmid vbias vss vss sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 18 um keeps its own mismatch under 0.6 dB of OP1dB sigma
-XMN4 vbias benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* VCAS REPLICA STACK
-* Follower copy and cascode replica over a knee resistor, enabled by bias_en
-* so that rcas also serves the vbias replica before cas_en. The knee drop
-* stands for the input device's drain at quiescent and puts vcas at 1.57 to
-* 1.69 V over the corners.
-* XMR2 and XMF1 are native devices because a 5 V nfet with its source at vcas
-* needs 1.3 V of Vgs with body effect, which leaves XMP5 no headroom at 3.0 V.
-* L = 2 um holds XMF1's leakage in power-down under 0.5 uA at ff_hot.
-XMP5 stack pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 Iref
-XMP6 fgate benb stack vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 fgate fgate rcas vss sky130_fd_pr__nfet_05v0_nvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ half of XMF1, at half its current
-XMR3 rcas rcas knee vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 1/20 of the unit cascode
-XR2 knee vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ vcas 1.69 V at tt
-XMN5 fgate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* replica stack off
-* While bias_en is low the mirror current is dumped to vss. Left open, the
-* drain would rise to VDDPA and kick pgate through the triode Cgd.
-XMD1 stack ben vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends pa_bias_ref
-
-.subckt pa_vcas_follower fgate pgate cen cenb sense force vddpa vss
-* The follower senses and drives vcas through separate ports, which pa_bias
-* joins, so that the loop bench can open the loop between them.
-
-* VCAS FOLLOWER
-* Flipped follower. XMF1 runs at the replica's density, so vcas sits on rcas,
-* and its drain drives the PMOS XMF2 that sources the cg charge. At 2 Iref
-* the drive node's resistance put its pole close to the crossover with every
-* cell on (46 degrees at ff_hot); 4 Iref gives 63.
-XMP7 fsrc pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 Iref, twice XMR2
-XMP8 fdrv cenb fsrc vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF1 fdrv fgate sense vss sky130_fd_pr__nfet_05v0_nvt W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ native, twice XMR2 at twice its current
-XMF2 force fdrv vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=180 L=0.5 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8 $ several mA within the Vsg that vcas leaves at 3.0 V
-XMP9 fdrv cen vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP10 tail_in pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ Iref
-XMP11 tail cenb tail_in vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT1 tail tail vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2 force tail vss vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 16 Iref, XMF2 idles near 0.4 mA
-* The drive node's pole sits below the crossover that a bare capacitor at
-* vcas gives, so XCV is given a series resistor. Its zero restores the phase
-* that the light loads lack, as the enable switches in series with the cg
-* bypasses do for the full load. The wide XMF2 lowers that pole further, and
-* at ff_hot with every cell on only a large XCV keeps 45 degrees.
-XRZ force cz vss sky130_fd_pr__res_high_po w=5.73 l=2.7 $ about 230 ohm
-XCV cz vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 39 pF, 46 deg at ff_hot with every cell on
-XMN6 tail cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* vcas off
-XMD2 fsrc cen vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD3 tail_in cen vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN7 force cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends pa_vcas_follower
-
-.subckt pa_comp_bias pgate benb vcomp vddpa vss
-
-* VCOMP GENERATOR
-* A thin pfet diode on a thin nfet diode, both below threshold, sits about
-* 0.1 V under Vtn + |Vtp| and tracks it over process and temperature. That
-* keeps the compensation pfets' inversion edge just under the quiescent gate,
-* near the vcomp where their capacitance rise with drive peaks and is least
-* sensitive to vcomp (1.42 V at tt, 1.68 V at ss_cold, 1.29 V at ss_hot).
-XMP1 vcomp pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Iref/2 settles vcomp within T_BIAS
-XMD1 stack stack vcomp vcomp sky130_fd_pr__pfet_01v8 W=480 L=0.5 nf=96 ad=69.6 as=71.05 pd=507.84 ps=518.42 $ 0.03 uA/um, at the length of the compensation pfets
-XMD2 stack stack vss vss sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 0.3 uA/um
-
-* vcomp off
-XMN1 vcomp benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends pa_comp_bias
-
 .subckt pa_bias bias_en cas_en vdd18 vddpa vbias vcas vcomp vss
 xref bias_en cas_en vdd18 vddpa vbias fgate pgate cen cenb benb ngate ngate qgate qgate vss pa_bias_ref
 xfollow fgate pgate cen cenb vcas vcas vddpa vss pa_vcas_follower

@@ -1,3 +1,4 @@
+.include pa_bias.spice
 .subckt pa_top rfinp rfinn rfoutp rfoutn bias_en cas_en en1 en2 en4 vdd18 vddpa vss
 xbias bias_en cas_en vdd18 vddpa vbias vcas vcomp vss pa_bias
 xin rfinp rfinn gp gn vbias vss pa_match_in
