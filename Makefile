@@ -113,17 +113,31 @@ check: gmid test
 	$(MAKE) signoff
 
 # CORNER CROSSINGS
-# Outside CI. Three crossings run at once, one ngspice thread each, and a failed
-# bench is recorded in the note before the target fails.
-CROSSINGS = ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high ss_hot_rc_low
-CROSSING_BENCHES = startup loop ac tone stress wake model
+# Outside CI. CROSSING_JOBS runs go at once, one ngspice thread each, and a failed
+# bench is recorded in the note before the target fails. Besides each crossing,
+# the replica current is swept over VDDPA at every process and temperature, and
+# the tone bench is sampled at the fast low-supply crossing.
+CROSSINGS = ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high ss_hot_rc_low ff_cold_high_vdd tt_low_vdd tt_high_vdd
+CROSSING_BENCHES = startup loop ac tone stress stress_wake wake model
+CROSSING_JOBS ?= 3
+SUPPLY_CORNERS = tt ss_cold ss_hot ff_hot ff_cold_high_vdd
+MISMATCH_CROSSING = ff_hot_low_vdd
 
 crossings: rtl extract
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	$(MAKE) --no-print-directory -j 3 $(CROSSINGS:%=build/crossings/%.log)
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) $(CROSSINGS:%=build/crossings/%.log) build/crossings/supply.log build/crossings/mismatch.log
 	$(PYTHON) -m pa.crossings --config crossings/pa_crossings.toml --runs build/crossings \
-	  --doc doc/crossings.rst --benches "$(CROSSING_BENCHES)" $(CROSSINGS)
+	  --doc doc/crossings.rst --benches "$(CROSSING_BENCHES)" --supply-corners "$(SUPPLY_CORNERS)" \
+	  --mismatch $(MISMATCH_CROSSING) $(CROSSINGS)
+
+build/crossings/supply.log:
+	echo "$(SIGNOFF) sim crossings/pa_crossings.toml startup --corner $(shell echo $(SUPPLY_CORNERS) | tr ' ' ,) --at vdd=3.0,3.3,3.6 --samples 0 -j 1 --out build/crossings/supply" > build/crossings/supply.cmd
+	sh build/crossings/supply.cmd > $@ 2>&1; echo $$? > build/crossings/supply.status
+
+build/crossings/mismatch.log:
+	echo "$(SIGNOFF) sim crossings/pa_crossings.toml tone --corner $(MISMATCH_CROSSING) --samples 30 -j 1 --out build/crossings/mismatch" > build/crossings/mismatch.cmd
+	sh build/crossings/mismatch.cmd > $@ 2>&1; echo $$? > build/crossings/mismatch.status
 
 build/crossings/%.log:
 	echo "$(SIGNOFF) sim crossings/pa_crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 --out build/crossings/$*" > build/crossings/$*.cmd

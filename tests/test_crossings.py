@@ -145,3 +145,63 @@ def test_drawn_cells_are_read_through_the_include(tmp_path, monkeypatch):
     assert crossings.drawn_cells("config.toml") == ["core"]
     (tmp_path / "limits.toml").write_text(LIMITS)
     assert crossings.drawn_cells("config.toml") == []
+
+
+def supply_runs(tmp_path, log):
+    runs = tmp_path / "runs"
+    runs.mkdir(exist_ok=True)
+    (runs / "supply.cmd").write_text("signoff sim crossings.toml startup --corner tt,cold --at vdd=3.0,3.3,3.6\n")
+    (runs / "supply.log").write_text(log)
+    return runs
+
+
+def test_supply_sweep_judges_the_change_from_3v3(tmp_path):
+    log = ("startup tt vdd=3.0: iref_ua=30.3, iref_replica_ua=330.6, settle_ns=177\n"
+           "startup tt vdd=3.3: iref_ua=30.4, iref_replica_ua=354.5, settle_ns=163\n"
+           "startup tt vdd=3.6: iref_ua=30.5, iref_replica_ua=363.1, settle_ns=239\n"
+           "startup cold vdd=3.6: iref_replica_ua=101.0\n"
+           "startup cold vdd=3.0: iref_replica_ua=99.0\n"
+           "startup cold vdd=3.3: iref_replica_ua=100.0\n")
+    lines, problems = crossings.supply_section(supply_runs(tmp_path, log), ["tt", "cold"])
+    rows = {line.split()[0]: line.split() for line in lines if line.startswith(("tt ", "cold "))}
+    assert rows["tt"][1:4] == ["330.6", "354.5", "363.1"] and rows["tt"][-2:] == ["6.74%", "missed"]
+    assert rows["cold"][1:4] == ["99.0", "100.0", "101.0"] and rows["cold"][-2:] == ["1.00%", "met"]
+    assert problems == ["supply sweep: tt moves 6.7%"]
+    _, problems = crossings.supply_section(supply_runs(tmp_path, log), ["cold", "tt"])
+    assert problems == ["supply sweep: tt moves 6.7%"]
+
+
+def test_supply_sweep_with_a_missing_corner_or_record_fails(tmp_path):
+    log = "startup tt vdd=3.0: iref_replica_ua=330.6\nstartup tt vdd=3.3: iref_replica_ua=garbled\n"
+    _, problems = crossings.supply_section(supply_runs(tmp_path, log), ["tt"])
+    assert problems == ["supply sweep: no result at tt"]
+    (tmp_path / "runs" / "supply.log").unlink()
+    _, problems = crossings.supply_section(tmp_path / "runs", ["tt"])
+    assert problems == ["supply sweep: no run record"]
+
+
+def mismatch_runs(tmp_path, values):
+    runs = tmp_path / "runs"
+    (runs / "mismatch" / "spec").mkdir(parents=True, exist_ok=True)
+    (runs / "mismatch.cmd").write_text("signoff sim crossings.toml tone --corner hot --samples 30\n")
+    rows = ["row,where,value,unit,netlist", "op1db_high,hot,14.1,dBm,schematic"]
+    rows += [f"op1db_mismatch,hot sample {k + 1},{value},dBm,schematic" for k, value in enumerate(values)]
+    (runs / "mismatch" / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    return runs
+
+
+def test_mismatch_spread_is_taken_from_every_sample(tmp_path):
+    values = [14.0, 14.2] * 15
+    lines, problems = crossings.mismatch_section(mismatch_runs(tmp_path, values), "hot")
+    figures = {" ".join(line.split()[:-1]): line.split()[-1] for line in lines if line[:1].isalpha() and "  " in line}
+    assert figures["least"] == "14.00" and figures["mean"] == "14.10" and figures["sigma"] == "0.102"
+    assert figures["mean minus three sigma"] == "13.79" and problems == []
+
+
+def test_mismatch_misses_are_failures(tmp_path):
+    _, problems = crossings.mismatch_section(mismatch_runs(tmp_path, [13.4, 14.4] * 15), "hot")
+    assert problems == ["mismatch: mean minus three sigma 12.37 dBm under 13.5"]
+    _, problems = crossings.mismatch_section(mismatch_runs(tmp_path, [12.9] + [14.0] * 29), "hot")
+    assert problems[0] == "mismatch: op1db_mismatch missed, least 12.90 dBm"
+    _, problems = crossings.mismatch_section(mismatch_runs(tmp_path, [14.0] * 29), "hot")
+    assert problems == ["mismatch: 29 samples"]
