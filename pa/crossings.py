@@ -25,18 +25,22 @@ def drawn_cells(path):
 
 
 def bench_lines(log, benches, corner):
-    """Figures or the failure message of each bench, from the summary lines of signoff sim."""
+    """Figures or the failure message of each bench, from the summary lines of signoff sim.
+
+    A bench that a row runs at several settings (temp=-40) prints one line for each, which is
+    kept under the bench's name followed by the setting."""
     results = {}
     for line in log.splitlines():
-        match = re.match(rf"(\w+) {re.escape(corner)}: (.*)$", line)
+        match = re.match(rf"(\w+) {re.escape(corner)}((?: \w+=[-+0-9.eE]+)*): (.*)$", line)
         if not match or match.group(1) not in benches:
             continue
-        parts = [part.strip() for part in match.group(2).split(", ")]
+        parts = [part.strip() for part in match.group(3).split(", ")]
         figures = [FIGURE.fullmatch(part) for part in parts]
+        key = match.group(1) + match.group(2)
         if all(figures):
-            results[match.group(1)] = {found.group(1): found.group(2) for found in figures}
+            results[key] = {found.group(1): found.group(2) for found in figures}
         else:
-            results[match.group(1)] = match.group(2)
+            results[key] = match.group(3)
     return results
 
 
@@ -106,18 +110,21 @@ def crossing_section(name, runs, benches, rows):
     body = []
     failures, misses = [], []
     for bench in benches:
-        found = results.get(bench)
-        if not isinstance(found, dict):
-            body.append([bench, "", found or "no result", "", "failed"])
-            failures.append(bench)
-            continue
-        for figure, value in found.items():
-            judgements = judged.get(f"{bench}.{figure}", [])
-            limit = "; ".join(f"{text} ({row})" for row, text, _ in judgements)
-            verdict = "; ".join(dict.fromkeys(status for _, _, status in judgements))
-            # A stretch row is printed and gates nothing, here as in sign-off.
-            misses += [row for row, _, status in judgements if status != "met" and not status.endswith("(stretch)")]
-            body.append([bench, figure, value, limit, verdict])
+        runs_of_bench = [key for key in results if key == bench or key.startswith(bench + " ")] or [bench]
+        for key in runs_of_bench:
+            found = results.get(key)
+            if not isinstance(found, dict):
+                body.append([key, "", found or "no result", "", "failed"])
+                failures.append(key)
+                continue
+            for figure, value in found.items():
+                judgements = judged.get(f"{bench}.{figure}", [])
+                limit = "; ".join(f"{text} ({row})" for row, text, _ in judgements)
+                verdict = "; ".join(dict.fromkeys(status for _, _, status in judgements))
+                # A stretch row is printed and gates nothing, here as in sign-off.
+                misses += [row for row, _, status in judgements
+                           if status != "met" and not status.endswith("(stretch)") and row not in misses]
+                body.append([key, figure, value, limit, verdict])
     if exit_code != "0" and not failures and not misses:
         failures.append(f"signoff sim exit {exit_code}")
     return lines + table(["bench", "figure", "value", "limit (row)", "result"], body) + [""], failures, misses

@@ -205,3 +205,20 @@ def test_mismatch_misses_are_failures(tmp_path):
     assert problems[0] == "mismatch: op1db_mismatch missed, least 12.90 dBm"
     _, problems = crossings.mismatch_section(mismatch_runs(tmp_path, [14.0] * 29), "hot")
     assert problems == ["mismatch: 29 samples"]
+
+
+def test_a_bench_run_at_two_temperatures_keeps_both_lines(tmp_path, monkeypatch):
+    project(tmp_path, monkeypatch, "ac cold temp=-40: gain_high_db=14.7\nac cold temp=85: gain_high_db=12.1\n"
+                                   "loop cold: loop_pm_deg=61.0\n",
+            table=TABLE.replace("30.1", "61.0").replace("missed", "met"))
+    assert generate() == 0
+    text = (tmp_path / "note.rst").read_text()
+    rows = [line.split()[:4] for line in text.splitlines() if line.startswith("ac ")]
+    assert rows == [["ac", "temp=-40", "gain_high_db", "14.7"], ["ac", "temp=85", "gain_high_db", "12.1"]]
+
+
+def test_a_bench_missing_at_one_temperature_still_fails_when_no_line(tmp_path, monkeypatch):
+    project(tmp_path, monkeypatch, "ac cold temp=-40: ac: no operating point\nloop cold: loop_pm_deg=61.0\n",
+            table=TABLE.replace("30.1", "61.0").replace("missed", "met"))
+    assert generate() == 1
+    assert "no operating point" in (tmp_path / "note.rst").read_text()
