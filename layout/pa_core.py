@@ -1,5 +1,3 @@
-"""Draw pa_core: seven pa_unit cells in one row with a dummy at each end, and three pa_enable drivers."""
-
 import argparse
 import math
 import re
@@ -132,7 +130,6 @@ def transistor(canvas, x0, y0, fingers, width, length, gap, bar, bare=(), taps=(
 
 
 def via_column(canvas, x, y0, y1, pitch=1.0):
-    """via1 along a strip of met1 from y0 to y1."""
     canvas.cuts("via1", x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085, pitch)
 
 

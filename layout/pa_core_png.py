@@ -1,5 +1,3 @@
-"""Render build/gds/pa_core.gds to a PNG with the kit's layer colours. Run with klayout -zz -r."""
-
 import os
 
 import pya

@@ -1,5 +1,3 @@
-"""Entries of a signoff configuration, through the files it includes."""
-
 import pathlib
 import tomllib
 

@@ -1,5 +1,3 @@
-"""Results section of doc/crossings.rst from the runs of `make crossings`."""
-
 import argparse
 import pathlib
 import re
@@ -133,7 +131,7 @@ def design_state():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--config", required=True)
     parser.add_argument("--runs", required=True)
     parser.add_argument("--doc", required=True)

@@ -1,5 +1,3 @@
-"""The figures table of doc/datasheet.rst, from the values that a sign-off run of signoff/pa.toml leaves."""
-
 import argparse
 import csv
 import pathlib
@@ -92,7 +90,7 @@ def table(rows, values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--config", default="signoff/pa.toml")
     parser.add_argument("--values", required=True, help="spec/values.csv of the run")
     parser.add_argument("--run", required=True, help="the run, named in the text")

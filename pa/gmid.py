@@ -1,5 +1,3 @@
-"""gm/ID tables of the kit's input and cascode devices, swept in ngspice."""
-
 import argparse
 import os
 import pathlib
@@ -144,7 +142,7 @@ def read_csv(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/gmid")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()

@@ -1,5 +1,3 @@
-"""Phase and gain margins of the vcas follower loop and the reference loops."""
-
 import argparse
 import sys
 

@@ -1,5 +1,3 @@
-"""Memoryless behavioural model of the high-mode amplifier: complex gain against drive, and white output noise."""
-
 import numpy as np
 
 

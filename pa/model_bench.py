@@ -1,6 +1,3 @@
-"""Model bench: fit the model from a transistor sweep at one corner, check it against a second
-transistor run, and give EVM, mask margin and ACPR from the model."""
-
 import argparse
 import os
 import subprocess

@@ -1,5 +1,3 @@
-"""Parallel fingers of an extracted netlist merged into one multi-finger device each."""
-
 import argparse
 import pathlib
 import re
@@ -130,7 +128,7 @@ def merge(text, schematic=()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("extracted")
     parser.add_argument("--out", required=True)
     parser.add_argument("--schematic", nargs="*", default=[], help="files of the schematic, for each device's drain")

@@ -1,5 +1,3 @@
-"""80 MHz HE SU 802.11ax data field with 256-QAM, its EVM, spectrum, mask margin and ACPR."""
-
 from dataclasses import dataclass
 
 import numpy as np

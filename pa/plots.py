@@ -1,5 +1,3 @@
-"""Datasheet plots from the run folders of a sign-off run."""
-
 import argparse
 import pathlib
 import sys
@@ -39,7 +37,6 @@ def tone_curves(raw, f0=F0, step=STEP, steps=STEPS, window_periods=WINDOW_PERIOD
 
 
 def finish(figure, out, text, margin=0.04):
-    """Caption at the foot, then write and close."""
     import matplotlib.pyplot as plt
     figure.text(0.01, 0.01, text, fontsize=7, ha="left", va="bottom")
     figure.tight_layout(rect=(0, margin, 1, 1))
@@ -167,7 +164,7 @@ PLOTS = {"am_am_pm": am_am_pm, "pae_modes": pae_modes, "wake": wake, "evm": evm,
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--spec", required=True, help="the spec folder of a signoff run of signoff/pa.toml")
     parser.add_argument("--source", required=True, help="the run and netlist, printed under each plot")
     parser.add_argument("--out", default="doc")

@@ -1,5 +1,3 @@
-"""Reader for ngspice raw files, binary and ASCII."""
-
 import re
 
 import numpy as np
@@ -23,7 +21,6 @@ class Plot(dict):
         return self[key]
 
     def matching(self, pattern):
-        """Names that match a glob, sorted."""
         import fnmatch
         pattern = normalise(pattern)
         return sorted(name for name in self if fnmatch.fnmatchcase(name, pattern))
@@ -43,7 +40,6 @@ def normalise(name):
 
 
 def read_raw(path):
-    """All plots of a raw file, in order."""
     try:
         data = open(path, "rb").read()
     except OSError as error:

@@ -1,5 +1,3 @@
-"""Typical results table from the tables that single-bench sign-off runs leave for datasheets."""
-
 import argparse
 import pathlib
 import sys
@@ -24,7 +22,7 @@ def source_line(config):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--config", required=True)
     parser.add_argument("tables", nargs="+")
     args = parser.parse_args()

@@ -1,5 +1,3 @@
-"""RF figures from sampled waveforms and S-parameters."""
-
 import argparse
 import sys
 
@@ -103,7 +101,6 @@ def first_crossing(time, signal, level, rising, name):
 
 
 def window_mean(time, signal, start, stop):
-    """Time average over [start, stop]."""
     mask = (time >= start) & (time <= stop)
     if np.count_nonzero(mask) < 2 or stop <= start:
         raise MeasureError(f"too few samples from {start:g} to {stop:g} s")

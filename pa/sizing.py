@@ -1,5 +1,3 @@
-"""First-cut sizes of the unit cell and its bias replicas from the gm/ID tables."""
-
 import argparse
 import pathlib
 
@@ -70,7 +68,7 @@ def size(tables):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--tables", default="build/gmid")
     args = parser.parse_args()
 

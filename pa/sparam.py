@@ -1,5 +1,3 @@
-"""Least Edwards-Sinsky mu over S-parameter runs."""
-
 import argparse
 import sys
 

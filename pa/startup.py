@@ -1,5 +1,3 @@
-"""Bias start-up and vcas figures from the startup bench."""
-
 import sys
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Least margin of any device to its rated voltage, from transient raw files."""
-
 import argparse
 import glob
 import os

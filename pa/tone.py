@@ -1,5 +1,3 @@
-"""Stepped-drive tone figures: OP1dB, gain at compression, PAE, Psat."""
-
 import argparse
 import sys
 

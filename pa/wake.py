@@ -1,5 +1,3 @@
-"""Wake-up time and mode gains from the co-simulated wake bench."""
-
 import argparse
 import os
 import sys

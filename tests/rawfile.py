@@ -2,7 +2,6 @@ import numpy as np
 
 
 def write_raw(path, names, columns, plotname="Transient Analysis", complex_data=False):
-    """Binary raw file in ngspice's layout, for tests."""
     points = len(columns[0])
     kinds = ["time" if i == 0 else "voltage" for i in range(len(names))]
     header = [
