@@ -3,6 +3,8 @@ import pathlib
 import re
 import sys
 
+from pa import spice
+
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 SIZES = ("ad", "as", "pd", "ps", "w")
 
@@ -16,16 +18,17 @@ def parse_device(line):
     tokens = line.split()
     if len(tokens) < 6 or not tokens[0].lower().startswith("x") or not MOS.fullmatch(tokens[5]):
         return None
-    params = {}
-    for token in tokens[6:]:
-        if "=" not in token:
-            raise NetlistError(f"unreadable parameter '{token}' in: {line}")
-        key, value = token.split("=", 1)
-        params[key.lower()] = number(value)
+    try:
+        device = spice.instance(line)
+    except spice.SpiceError as error:
+        raise NetlistError(str(error)) from error
+    if device.cell != tokens[5]:
+        raise NetlistError(f"unreadable parameters after {tokens[5]} in: {line}")
+    params = {key: number(value) for key, value in device.params.items()}
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"no {key} in: {line}")
-    return tokens[0], tokens[1:5], tokens[5], params
+    return device.name, device.nodes, device.cell, params
 
 
 def number(text):
@@ -39,35 +42,25 @@ def number(text):
 def flatten(text, top):
     """Every MOSFET of subcircuit top, as (model, drain, gate, source, body), with inner nets
     named as Magic names them (instance, underscore, net)."""
-    cells = {}
-    name = None
-    for line in text.splitlines():
-        tokens = line.split("$")[0].split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
-        if tokens[0].lower() == ".subckt":
-            name = tokens[1]
-            cells[name] = (tokens[2:], [])
-        elif tokens[0].lower() == ".ends":
-            name = None
-        elif name is not None and tokens[0][0] in "xX":
-            cells[name][1].append([token for token in tokens if "=" not in token])
+    try:
+        cells, _ = spice.read(text)
+    except spice.SpiceError as error:
+        raise NetlistError(f"the schematic: {error}") from error
     if top not in cells:
         raise NetlistError(f"no subcircuit {top} in the schematic")
 
     def walk(cell, nets, prefix):
-        _, lines = cells[cell]
-        for tokens in lines:
-            local = [nets.get(net, prefix + net) for net in tokens[1:-1]]
-            if MOS.fullmatch(tokens[5] if len(tokens) > 5 else ""):
-                yield (tokens[5], *local[:4])
-            elif tokens[-1] in cells:
-                inner = cells[tokens[-1]][0]
+        for device in cells[cell].instances:
+            local = [nets.get(net, prefix + net) for net in device.nodes]
+            if MOS.fullmatch(device.cell):
+                yield (device.cell, *local[:4])
+            elif device.cell in cells:
+                inner = cells[device.cell].ports
                 if len(inner) != len(local):
-                    raise NetlistError(f"{tokens[0]} gives {len(local)} nets to {tokens[-1]}")
-                yield from walk(tokens[-1], dict(zip(inner, local)), f"{prefix}{tokens[0]}_")
+                    raise NetlistError(f"{device.name} gives {len(local)} nets to {device.cell}")
+                yield from walk(device.cell, dict(zip(inner, local)), f"{prefix}{device.name}_")
 
-    ports = cells[top][0]
+    ports = cells[top].ports
     return list(walk(top, {port: port for port in ports}, ""))
 
 

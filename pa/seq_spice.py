@@ -3,6 +3,8 @@ import pathlib
 import re
 import sys
 
+from pa import spice
+
 POWER = {"VPWR": "VDD18", "VPB": "VDD18", "VGND": "vss", "VNB": "vss"}
 CONSTANTS = {"1'b0": "vss", "1'b1": "VDD18"}
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
@@ -15,27 +17,11 @@ class ConvertError(ValueError):
 
 def read_kit(text):
     """Each subcircuit of the kit's cell netlist: its pins, and whether it holds any device."""
-    cells = {}
-    name = None
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            name = tokens[1]
-            cells[name] = {"pins": tokens[2:], "devices": 0}
-        elif keyword == ".ends":
-            name = None
-        elif name is not None:
-            cells[name]["devices"] += 1
-    return cells
+    try:
+        subcircuits, _ = spice.read(text)
+    except spice.SpiceError as error:
+        raise ConvertError(f"the kit's netlist: {error}") from error
+    return {name: {"pins": cell.ports, "devices": len(cell.lines)} for name, cell in subcircuits.items()}
 
 
 def read_outputs(text):

@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from pa import spice
 from pa.raw import read_raw, RawError
 from pa.rf import MeasureError
 
@@ -25,50 +26,18 @@ UNRATED_PREFIXES = ("sky130_fd_pr__res_",)
 GROUNDS = ("0", "gnd")
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$ ")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return [line.lower() for line in lines]
-
-
 def parse_netlist(texts):
-    """Subcircuit bodies and the top-level instance lines."""
+    """Subcircuits by lower-case name and the top-level instances, every name in lower case."""
     subcircuits = {}
     top = []
-    current = None
     for text in texts:
-        for line in logical_lines(text):
-            tokens = line.split()
-            if tokens[0] == ".subckt":
-                ports = [t for t in tokens[2:] if "=" not in t and t != "params:"]
-                current = (tokens[1], ports, [])
-                continue
-            if tokens[0] == ".ends":
-                if current is None:
-                    raise MeasureError(".ends without .subckt")
-                subcircuits[current[0]] = (current[1], current[2])
-                current = None
-                continue
-            if tokens[0].startswith("x"):
-                (current[2] if current else top).append(tokens)
-    if current is not None:
-        raise MeasureError(f"subcircuit {current[0]} has no .ends")
+        found, lines = spice.read(text.lower())
+        subcircuits.update(found)
+        top += [spice.instance(line) for line in lines if line.startswith("x")]
     return subcircuits, top
 
 
-def instance_parts(tokens):
-    words = [t for t in tokens if "=" not in t]
-    return words[0], words[1:-1], words[-1]
-
-
-def flatten(subcircuits, top_tokens, models=None):
+def flatten(subcircuits, top, models=None):
     """Kit devices under one top instance, with their terminals as top-level node names.
 
     With models given, devices of other rated models are left out.
@@ -79,14 +48,14 @@ def flatten(subcircuits, top_tokens, models=None):
     def walk(path, model, nodes):
         if model not in subcircuits:
             raise MeasureError(f"no subcircuit {model} in the netlist")
-        ports, body = subcircuits[model]
+        ports = subcircuits[model].ports
         if len(ports) != len(nodes):
             raise MeasureError(f"{path} has {len(nodes)} nodes where {model} has {len(ports)} ports")
         mapping = dict(zip(ports, nodes))
-        for tokens in body:
-            name, local, child = instance_parts(tokens)
-            resolved = [mapping.get(n, n if n in GROUNDS else f"{path}.{n}") for n in local]
-            child_path = f"{path}.{name}"
+        for device in subcircuits[model].instances:
+            child = device.cell
+            resolved = [mapping.get(n, n if n in GROUNDS else f"{path}.{n}") for n in device.nodes]
+            child_path = f"{path}.{device.name}"
             if child in RATINGS:
                 if models is None or child in models:
                     terminals = RATINGS[child][0]
@@ -96,8 +65,7 @@ def flatten(subcircuits, top_tokens, models=None):
             else:
                 walk(child_path, child, resolved)
 
-    name, nodes, model = instance_parts(top_tokens)
-    walk(name, model, nodes)
+    walk(top.name, top.cell, top.nodes)
     return devices, unrated
 
 
@@ -141,7 +109,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         subcircuits, top = parse_netlist(read_run_netlist(args.dir))
-        chosen = [tokens for tokens in top if tokens[0] == args.top.lower()]
+        chosen = [device for device in top if device.name == args.top.lower()]
         if len(chosen) != 1:
             raise MeasureError(f"top instance {args.top} found {len(chosen)} times")
         models = None
@@ -156,7 +124,7 @@ def main(argv=None):
             for plot in read_raw(path):
                 plots.append((os.path.basename(path), plot))
         results = margins(devices, plots)
-    except (RawError, MeasureError, OSError) as error:
+    except (RawError, MeasureError, spice.SpiceError, OSError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
     margin, path, model, pair, label, time = min(results)
