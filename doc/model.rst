@@ -56,9 +56,11 @@ $SIGNOFF_NETLIST.
      - -19 to +9 dBm in 2 dB steps, 20 periods each, then 100 periods held at the model's IP1dB
      - the last 10 periods of each step, and the last two 10-period windows of the held tone
 
-Amplitude and phase are fitted by least squares to the simulator's own time points, with DC and
-the harmonics up to the fifth. Resampling the 25 ps steps linearly, as pa/rf.py does, reads a
-2.45 GHz carrier 0.11 dB low.
+Amplitude and phase are fitted by least squares to the simulator's own time points over the
+window's whole periods, with DC and the harmonics up to the eighth, or fewer where the coarsest time
+step cannot resolve them. Each point is weighted by its share of the window, and the point on the
+window's end belongs to the next step. The tone and wake benches use the same fit. Resampling the
+25 ps steps linearly would read a 2.45 GHz carrier 0.11 dB low.
 
 The check run never lands on a fitted point. The bench exits non-zero when the model's gain or
 phase at any of its swept points departs from the transistors by more than 0.2 dB or 2 degrees.

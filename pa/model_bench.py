@@ -10,7 +10,7 @@ import numpy as np
 from pa import ofdm
 from pa.model import Model, ModelError, amplitude_of, bisect, drive_for_output, write_sweep
 from pa.raw import RawError, read_raw
-from pa.rf import MeasureError, compression_point
+from pa.rf import MeasureError, compression_point, fundamental
 
 F0 = 2.45e9
 SOURCE_OHM = 100.0                          # differential, and so is the load
@@ -129,33 +129,6 @@ def run_deck(folder, name, text):
 
 
 # MEASUREMENTS
-def phasor(time_s, signal, frequency, start, stop, harmonics=5):
-    """Complex peak amplitude at frequency over [start, stop], by least squares on the
-    simulator's own time points, with DC and harmonics up to the given order in the fit.
-
-    Resampling ngspice's 25 ps steps by linear interpolation reads a 2.45 GHz carrier 0.11 dB
-    low, so the points are fitted where they lie instead.
-    """
-    time_s = np.asarray(time_s, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time_s.size != signal.size:
-        raise MeasureError("time and signal must be equal-length arrays")
-    slack = 1e-3 / frequency
-    if start < time_s[0] - slack or stop > time_s[-1] + slack or stop <= start:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
-    inside = (time_s >= start) & (time_s <= stop)
-    if np.count_nonzero(inside) < 4 * harmonics + 4:
-        raise MeasureError(f"too few time points from {start:.4g} to {stop:.4g} s")
-    if not np.all(np.isfinite(signal[inside])):
-        raise MeasureError("signal holds NaN or infinity")
-    angle = 2.0 * np.pi * frequency * (time_s[inside] - start)
-    columns = [np.ones(angle.size)]
-    for order in range(1, harmonics + 1):
-        columns += [np.cos(order * angle), np.sin(order * angle)]
-    solution = np.linalg.lstsq(np.column_stack(columns), signal[inside], rcond=None)[0]
-    return solution[1] - 1j * solution[2]
-
-
 def swept_points(plot, stops, window_periods=WINDOW_PERIODS):
     """Available drive (dBm) and complex gain over the window of whole periods that ends at
     each of stops.
@@ -171,8 +144,8 @@ def swept_points(plot, stops, window_periods=WINDOW_PERIODS):
     drive, gain = [], []
     for stop in stops:
         start = stop - window_periods / F0
-        source_phasor = phasor(time_s, source, F0, start, stop)
-        output_phasor = phasor(time_s, output, F0, start, stop)
+        source_phasor = fundamental(time_s, source, F0, start, stop)
+        output_phasor = fundamental(time_s, output, F0, start, stop)
         if abs(source_phasor) == 0 or abs(output_phasor) == 0:
             raise MeasureError(f"no carrier in the window ending at {stop * 1e9:.2f} ns")
         drive.append(10.0 * np.log10(abs(source_phasor) ** 2 / (8.0 * SOURCE_OHM) / 1e-3))

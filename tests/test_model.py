@@ -187,21 +187,6 @@ def test_model_refuses_bad_sweeps():
 
 
 # BENCH MEASUREMENTS
-def test_phasor_on_uneven_time_points():
-    f0 = 2.45e9
-    time_s = np.sort(np.random.default_rng(5).uniform(0, 12 / f0, 3000))
-    signal = (0.2 + 1.3 * np.cos(2 * np.pi * f0 * time_s + 0.7)
-              + 0.4 * np.cos(2 * np.pi * 3 * f0 * time_s))
-    value = model_bench.phasor(time_s, signal, f0, 1 / f0, 11 / f0)
-    assert abs(value) == pytest.approx(1.3, rel=1e-9)
-    # The phase is taken from the window's start, one whole period in.
-    assert np.angle(value) == pytest.approx(0.7, abs=1e-9)
-    with pytest.raises(MeasureError):
-        model_bench.phasor(time_s, signal, f0, 5 / f0, 13 / f0)
-    with pytest.raises(MeasureError):
-        model_bench.phasor(time_s, np.where(time_s > 6 / f0, np.nan, signal), f0, 1 / f0, 11 / f0)
-
-
 def stepped_raw(path, drive_dbm, gain_db, phase_deg, periods=20, points_per_period=16):
     f0 = model_bench.F0
     steps = len(drive_dbm)

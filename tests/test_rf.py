@@ -61,6 +61,38 @@ def test_fundamental_refuses_garbled_or_sparse_samples():
         fundamental(sparse, np.sin(2 * np.pi * f0 * sparse), f0, 2 / f0, 7 / f0)
 
 
+def test_fundamental_on_uneven_time_points():
+    f0 = 2.45e9
+    time_s = np.sort(np.random.default_rng(5).uniform(0, 12 / f0, 3000))
+    signal = (0.2 + 1.3 * np.cos(2 * np.pi * f0 * time_s + 0.7)
+              + 0.4 * np.cos(2 * np.pi * 3 * f0 * time_s))
+    value = fundamental(time_s, signal, f0, 1 / f0, 11 / f0)
+    assert abs(value) == pytest.approx(1.3, rel=1e-9)
+    # The phase is taken from the window's start, one whole period in.
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-9)
+    with pytest.raises(MeasureError):
+        fundamental(time_s, signal, f0, 5 / f0, 13 / f0)
+    with pytest.raises(MeasureError):
+        fundamental(time_s, np.where(time_s > 6 / f0, np.nan, signal), f0, 1 / f0, 11 / f0)
+
+
+@pytest.mark.parametrize("levels", [(0.2, 1.0, 0.5), (1.0, 0.2, 0.5)])
+def test_fundamental_reads_each_step_of_a_stepped_drive(levels):
+    # The model bench steps its drive 1 ps after a whole period and reads the window that ends
+    # on that edge, so the next step's first points must not count.
+    f0 = 2.45e9
+    edges = np.arange(1, len(levels) + 1) * 20 / f0
+    time = np.unique(np.concatenate([ngspice_steps(f0, edges[-1] + 0.25 / f0), edges, edges + 1e-12]))
+    step = np.searchsorted(edges, time - 0.5e-12)
+    amplitude = np.asarray(levels)[np.minimum(step, len(levels) - 1)]
+    carrier = 2 * np.pi * f0 * time
+    signal = amplitude * np.sin(carrier) + 0.2 * amplitude ** 2 * np.cos(2 * carrier)
+    for edge, level in zip(edges, levels):
+        value = fundamental(time, signal, f0, edge - 10 / f0, edge)
+        assert 20 * np.log10(abs(value) / level) == pytest.approx(0.0, abs=0.01)
+        assert np.angle(value, deg=True) == pytest.approx(-90.0, abs=0.1)
+
+
 def test_fundamental_refuses_short_window():
     time = np.linspace(0, 1e-9, 100)
     with pytest.raises(MeasureError):
