@@ -15,8 +15,8 @@ XCV vbias 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * GATE FEEDS, AS IN PA_MATCH_IN, WITH A DIFFERENTIAL DRIVE
 Vdp drivep vbias dc 0 ac 0.5
 Vdn driven vbias dc 0 ac 0.5 180
-XRBP gp drivep 0 sky130_fd_pr__res_high_po w=5.73 l=1.8
-XRBN gn driven 0 sky130_fd_pr__res_high_po w=5.73 l=1.8
+XRBP gp drivep 0 sky130_fd_pr__res_high_po w=5.73 l=2.07
+XRBN gn driven 0 sky130_fd_pr__res_high_po w=5.73 l=2.07
 
 * DRAINS HELD AT VDDPA THROUGH AMMETERS, ALL CELLS ON
 Vip vddpa outp 0

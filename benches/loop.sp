@@ -1,22 +1,6 @@
 * troika_pa vcas follower loop gain with one cell, every cell and no cell on
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* LOOP UNDER TEST
-* pa_bias's blocks with the follower's sense and force brought out, loaded by
-* the networks and the core as pa_top loads vcas, RF ports terminated.
-.subckt loop_fixture bias_en cas_en en1 en2 en4 vdd18 vddpa sense force
-xref bias_en cas_en vdd18 vddpa vbias fgate pgate cen cenb benb ngate ngate qgate qgate 0 pa_bias_ref
-xfollow fgate pgate cen cenb sense force vddpa 0 pa_vcas_follower
-xgen pgate benb vcomp vddpa 0 pa_comp_bias
-xin rfinp rfinn gp gn vbias 0 pa_match_in
-xcomp gp gn vcomp 0 pa_gate_comp
-xcore outp outn gp gn en1 en2 en4 force vdd18 vddpa 0 pa_core
-xout outp outn rfoutp rfoutn force vddpa 0 pa_match_out
-Rsp rfinp 0 50
-Rsn rfinn 0 50
-Rlp rfoutp 0 50
-Rln rfoutn 0 50
-.ends loop_fixture
+.include bias_fixture.spice
 
 * SUPPLIES
 Vvddpa vddpa 0 {vdd}
@@ -29,9 +13,10 @@ xbufh high_src 0 0 vdd18 vdd18 on sky130_fd_sc_hd__buf_2
 xbufl low_src 0 0 vdd18 vdd18 off sky130_fd_sc_hd__buf_2
 
 * LOAD CASES
-xone on on on off off vdd18 vddpa sense_one force_one loop_fixture
-xall on on on on on vdd18 vddpa sense_all force_all loop_fixture
-xnone on on off off off vdd18 vddpa sense_none force_none loop_fixture
+* The follower's loop is opened between sense and force, the references' stay closed.
+xone on on on off off vdd18 vddpa sense_one force_one ngate_one ngate_one qgate_one qgate_one bias_fixture
+xall on on on on on vdd18 vddpa sense_all force_all ngate_all ngate_all qgate_all qgate_all bias_fixture
+xnone on on off off off vdd18 vddpa sense_none force_none ngate_none ngate_none qgate_none qgate_none bias_fixture
 
 * PROBES
 * The voltage is injected with sense on the plus side and the current into

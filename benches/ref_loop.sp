@@ -1,22 +1,6 @@
 * troika_pa reference loop gains, transistor reference and threshold reference
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* LOOPS UNDER TEST
-* pa_bias's blocks with both references' loops brought out at their port
-* pairs, loaded as pa_top loads them, every cell on.
-.subckt ref_loop_fixture bias_en cas_en en vdd18 vddpa qgate qsense ngate nsense
-xref bias_en cas_en vdd18 vddpa vbias fgate pgate cen cenb benb ngate nsense qgate qsense 0 pa_bias_ref
-xfollow fgate pgate cen cenb vcas vcas vddpa 0 pa_vcas_follower
-xgen pgate benb vcomp vddpa 0 pa_comp_bias
-xin rfinp rfinn gp gn vbias 0 pa_match_in
-xcomp gp gn vcomp 0 pa_gate_comp
-xcore outp outn gp gn en en en vcas vdd18 vddpa 0 pa_core
-xout outp outn rfoutp rfoutn vcas vddpa 0 pa_match_out
-Rsp rfinp 0 50
-Rsn rfinn 0 50
-Rlp rfoutp 0 50
-Rln rfoutn 0 50
-.ends ref_loop_fixture
+.include bias_fixture.spice
 
 * SUPPLIES
 Vvddpa vddpa 0 {vdd}
@@ -29,8 +13,8 @@ xbufh high_src 0 0 vdd18 vdd18 on sky130_fd_sc_hd__buf_2
 * ONE FIXTURE A LOOP
 * Each fixture opens both loops and probes one. The other probe is a plain
 * 0 V source, so that loop stays closed.
-xtransistor on on on vdd18 vddpa qforce_transistor qsense_transistor nforce_transistor nsense_transistor ref_loop_fixture
-xthreshold on on on vdd18 vddpa qforce_threshold qsense_threshold nforce_threshold nsense_threshold ref_loop_fixture
+xtransistor on on on on on vdd18 vddpa vcas_transistor vcas_transistor nforce_transistor nsense_transistor qforce_transistor qsense_transistor bias_fixture
+xthreshold on on on on on vdd18 vddpa vcas_threshold vcas_threshold nforce_threshold nsense_threshold qforce_threshold qsense_threshold bias_fixture
 Vshut_transistor nsense_transistor nforce_transistor 0
 Vshut_threshold qsense_threshold qforce_threshold 0
 

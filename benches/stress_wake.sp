@@ -54,9 +54,10 @@ xbuf4 en4_q 0 0 vdd18 vdd18 en4 sky130_fd_sc_hd__buf_2
 xdut rfinp rfinn rfoutp rfoutn bias_en cas_en en1 en2 en4 vdd18 vddpa 0 pa_top
 
 .control
-* The thin devices and the MIMs are rated here, and only their nodes are kept.
-* A run of this deck at tt with every node kept left each 5 V device more than
-* 1.6 V inside its rating, and the file ran to 650 MB.
+* Only the nodes of the thin devices and the MIMs are kept, because the post
+* script rates those alone and the whole node set makes a file of hundreds of MB.
+* xu4a.midp is the schematic's name for a cascode source node and xu4a_midp the
+* flat name that Magic's extraction gives the same net, so both are saved.
 save v(rfinn) v(rfinp) v(rfoutn) v(rfoutp) v(vddpa) v(xdut.gn) v(xdut.gp) v(xdut.outn) v(xdut.outp)
 + v(xdut.vbias) v(xdut.vcas) v(xdut.xbias.pgate) v(xdut.xbias.ngate) v(xdut.xbias.xref.rmid)
 + v(xdut.xbias.xref.agate) v(xdut.xbias.xref.adrn) v(xdut.xbias.xref.asrc) v(xdut.xbias.xref.tgate)

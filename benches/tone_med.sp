@@ -32,6 +32,8 @@ Rlp rfoutp 0 50
 Rln rfoutn 0 50
 
 .control
+* xu4a.midp is the schematic's name for a cascode source node and xu4a_midp the
+* flat name that Magic's extraction gives the same net, so both are saved.
 save v(srcp) v(srcn) v(rfinp) v(rfinn) v(rfoutp) v(rfoutn) v(vddpa) v(vdd18) i(vvddpa) i(vvdd18)
 + v(xdut.xcore.xu4a.midp) v(xdut.xcore.xu4a.midn) v(xdut.xcore.xu2a.midp) v(xdut.xcore.xu2a.midn)
 + v(xdut.xcore.xu4b.midp) v(xdut.xcore.xu4b.midn) v(xdut.xcore.xu1.midp) v(xdut.xcore.xu1.midn)

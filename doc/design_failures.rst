@@ -14,6 +14,12 @@ device left saturation first. The cascodes were doubled to 400 um (40 fingers of
 coil retuned from 3.2 nH to 2.6 nH for the larger drain capacitance. The least input Vds at the OP1dB
 step is now above 0.27 V.
 
+The cascode's device comment then gave the first-cut gm/ID sizing, 354 um for a 4.3 mA peak at
+0.3 V overdrive rounded to 40 fingers of 10 um, and the input device's gave the sizing's vbias of
+0.82 V. ``python3 -m pa.sizing --tables build/gmid`` on today's tables gives 348 um and 0.8205 V
+for a single device at 20 uA/um, while the amplifier's own vbias at tt is 0.811 V (tone bench
+operating point, extracted core, commit 8542206), and the comments now give those.
+
 Input match stopped short of the gates
 --------------------------------------
 

@@ -1,11 +1,11 @@
 .subckt pa_unit outp outn gp gn cg vss
 
 * INPUT PAIR
-XM1P midp gp vss vss sky130_fd_pr__nfet_01v8 W=54 L=0.15 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ sizing: 54 um at 20 uA/um, vbias 0.82 V, 11.6 mS, fT 45 GHz
+XM1P midp gp vss vss sky130_fd_pr__nfet_01v8 W=54 L=0.15 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ 54 um for 20 uA/um in the gm/ID sizing (11.6 mS, fT 45 GHz), vbias 0.81 V at tt (tone bench operating point)
 XM1N midn gn vss vss sky130_fd_pr__nfet_01v8 W=54 L=0.15 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
 
 * CASCODES
-XM2P outp cg midp vss sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ sizing: 354 um for the 4.3 mA peak at 0.3 V overdrive, rounded to 40 x 10 um
+XM2P outp cg midp vss sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ above the gm/ID sizing's 348 um, so the input device keeps 0.41 V of Vds at the OP1dB step at tt (tone bench)
 XM2N outn cg midn vss sky130_fd_pr__nfet_g5v0d10v5 W=400 L=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 
 * CASCODE GATE BYPASS
