@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed in simulation on the way to the first cut, its cause and the fix.
-Every figure here is from the schematic, from a run of ``signoff sim signoff/pa.toml BENCH --corner
-tt`` of the bench that the note names, on the design as it stood at that step.
+Each note gives what failed in simulation on the way to the present design, its cause and the fix.
+Unless a note says otherwise, every figure here is from the schematic, from a run of ``signoff sim
+signoff/pa.toml BENCH --corner tt`` of the bench that the note names, on the design as it stood at
+that step.
 
 Input device out of Vds at full drive
 -------------------------------------
@@ -275,7 +276,7 @@ the extra current and ss_cold does not, so a bias current that rises with temper
 attempt.
 
 Mended by three cuts together (scratch runs of ``signoff sim`` on the extracted core, then the
-sign-off run that the README names). Thin pfet capacitors on the gates (pa_gate_comp) turned the
+sign-off run of commit 098805c). Thin pfet capacitors on the gates (pa_gate_comp) turned the
 gate's share from +2.0 to about -1.2 degrees. The output network, which the drawn drain's wiring
 had detuned, was retuned to 2.2 nH and a 184 ohm load line, which cut 2.2 to 2.8 degrees. The
 transistor reference feeds the replica 335 uA at ss_cold and 305 uA at ss_hot (startup bench),

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand, at the
-worst corner and with real loads. Nothing was simulated for that review. R13 to R18 came from a
-review of the first cut at typical, read as netlists and waveforms with the tone bench also run
-over 16 mismatch samples and with steps four times longer. R19 to R22 came from a review of the
-revised plan, worked by hand and checked against the netlists and the RTL. R23 to R27 came from a
+R1 to R12 came from a review of the design before any circuit was drawn, which worked concrete
+cases through it by hand, at the worst corner and with real loads, and simulated nothing. R13 to
+R18 came from a review of the first cut at typical, read as netlists and waveforms with the tone
+bench also run over 16 mismatch samples and with steps four times longer. R19 to R22 came from a
+review of the revised design, worked by hand and checked against the netlists and the RTL. R23 to R27 came from a
 review of the signed-off core, whose only open row was EVM, read as node-by-node tone waveforms
 and model sweeps, and R28 to R32 from a review of that revision checked against the netlists.
 Each finding below keeps its
@@ -75,7 +75,9 @@ Findings
        balancing across the gate and no dummy loads.
      - idle bench, ``ipd_ua``, with the flow's routed pa_seq in the kit's transistor-level cells on
        VDD18, its clock running, pd high and rst_n released: 5.32 uA at ff_hot and 3.72 uA at tt
-       (extracted pa_core), from 0.96 uA and 0.17 uA without it. The routed wiring is not simulated
+       (extracted pa_core) when the clock tree was rebuilt (Design failures, section Sequencer
+       clock tree in power-down), from 0.96 uA and 0.17 uA without it, and 5.65 uA at ff_hot in
+       the sign-off run of commit 098805c. The routed wiring is not simulated
        (about 1 uA more at ff_hot, estimated) and stands in ``signoff/pending``.
        The row seq_bench checks at every clock cycle that the gated clock gives an edge exactly when
        its reference model expects one, so the gate is shown to close in power-down in logic
@@ -86,7 +88,8 @@ Findings
      - pa_core is drawn (layout/pa_core.py), and signoff/pa.toml gives it its layout and the
        extraction of ``make extract``, so every locked row runs on the extracted core. Its first
        extraction missed the stability row (mu below 0 above 3 GHz, from the wiring between the
-       cascodes' drain and source strips); the drain straps were redrawn (doc/extracted.rst).
+       cascodes' drain and source strips), and the drain straps were redrawn (Extracted core,
+       section Stability of the first drawing).
      - ``signoff run signoff/pa.toml`` in CI, every row on the extracted core, and
        signoff/pa_core.toml (DRC in both decks, LVS, extraction and the row half_balance).
    * - R9
@@ -119,9 +122,10 @@ Findings
      - medium
      - The model fits AM-AM and AM-PM through the simulated points so that expansion is kept, and
        its bench fails when gain or phase at any swept point departs from the transistors by more than
-       a stated limit (doc/model.rst).
+       a stated limit (Behavioural model, section Fit and check).
      - model bench at every corner (rows evm, mask, model_op1db, model_gain), with the largest point
-       deviation printed. EVM misses at tt and ss_hot, from AM-PM, and stands in ``signoff/pending``.
+       deviation printed. EVM missed at tt and ss_hot on the first core, from AM-PM (R23), and is met
+       at every corner since.
    * - R13
      - At ss_hot the high-mode gain sagged from small signal onward (15.2 dB at -20 dBm available,
        14.2 dB at 8 dBm out), so OP1dB was 7.9 dBm, while ss_cold expanded before it compressed.
@@ -133,8 +137,11 @@ Findings
        ss_hot came mostly from vcas, which sat at 1.30 V there because the follower devices ran out
        of headroom at 3.0 V, so the input devices fell into triode at the current peaks (see R14).
      - tone bench at every corner (``op1db_high``, ``pae_op1db``), with the gain of every drive step
-       in its post log. The plan's AM-AM aim of +0.3 dB is missed at ss_hot (+0.70 dB of expansion
-       on the extracted core) and stands in ``signoff/pending``.
+       in its post log. The first core missed the AM-AM design target of +0.3 dB at ss_hot (+0.70 dB
+       of expansion on the extracted core). The transistor reference (R24) traded that expansion
+       for compression of 0.46 to 0.64 dB before 3 dB under OP1dB, under the target's -0.5 dB at
+       three corners (tone bench, sign-off run of commit 098805c), and the miss stands in
+       ``signoff/pending``.
    * - R14
      - Psat at ss_hot was 15.6 dBm, so even a flat gain would compress near 12.8 dBm there.
      - high
@@ -179,7 +186,7 @@ Findings
        the pin and asserts it in every state, with pd high and low at its release and as a pulse
        shorter than a cycle. Row seq_reset (``make seq-reset``) counts unknown outputs from power-up.
        The wake and stress_wake benches, which co-simulate pa_seq, gave the same figures at tt on
-       the new RTL as before it (README, Status).
+       the new RTL as before it.
    * - R19
      - A vbias replica under a cascode whose gate is vcas has no current while cas_en is low, so vbias
        would rise toward VDDPA for the whole of T_BIAS and for a cycle at power-down.
@@ -224,7 +231,7 @@ Findings
        gate's share negative, the output network was retuned for the extracted drain at a 184 ohm
        load line, and the input density comes from the transistor reference of R24, which gives
        the hot corners more current than the first reference. The cascode source node, which
-       carries most of the phase, is analysed in doc/linearity_analysis.rst.
+       carries most of the phase, is analysed in the Linearity analysis.
      - evm row at every corner (1.91% at ss_hot at the worst), the tone bench's am_pm figures (at
        most 5.3 degrees, at ss_hot) and the model bench at the crossings (``make crossings``, at
        most 1.69%).
@@ -265,7 +272,7 @@ Findings
      - high
      - The transistor reference's current agrees within 0.1 uA between resistors high and low at
        the same process and temperature. ss_hot_rc_low joins the crossings.
-     - ``make crossings`` (doc/crossings.rst), startup bench ``iref_replica_ua``.
+     - ``make crossings`` (Corner crossings), startup bench ``iref_replica_ua``.
    * - R29
      - A trim searched at each corner's own temperature signs off a die that cannot exist.
      - high

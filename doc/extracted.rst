@@ -1,10 +1,10 @@
-The macro on the extracted core
-===============================
+Extracted core
+==============
 
 Every row of signoff/pa.toml runs on the extracted core. pa_core has its layout there and the
 extraction of ``make extract``: Magic's netlist through ``signoff extract``, with each device's
 parallel fingers merged into one multi-finger device by pa/netlist.py, which takes each merged
-device's drain from the schematic. The README's results table gives the figures of the last
+device's drain from the schematic. The datasheet gives the figures of the last
 sign-off run. The bias, the input and output networks and the enable buffers of the benches are
 simulated from their schematics, and the coils are ideal inductors with a series resistor.
 
@@ -117,8 +117,9 @@ None held mu at 1. On the schematic with the same 42 fF added to each unit side,
 capacitors from each drain to the other half's cascode source cancelled the differential coupling
 but doubled the common-mode one (mu -1.44 at tt).
 
-The drain straps were redrawn instead (doc/layout.rst, and doc/design_failures.rst for the small
-extractions that found the culprit). Each drain strip now meets the diffusion at two contact stacks
+The drain straps were redrawn instead (Layout of pa_core, section Floorplan, and Design failures,
+section Extracted cascodes unstable above the band, for the small extractions that found the
+culprit). Each drain strip now meets the diffusion at two contact stacks
 only and climbs on met4, and met2 strips on the cascode gate lie over the met1 source strips.
 Magic gives 7.4 fF a unit side between the drains and the cascode sources, and the extracted macro
 holds mu at 1.0008 to 1.0012 at every corner, as the schematic does. With it, OP1dB on the

@@ -38,7 +38,8 @@ climbs from them to the drain bus, where a via3 column drops to it. Each met1 so
 cascode has a met2 strip on the cascode gate over it, between it and the risers; those strips join
 on met2 along the gate's met1 bar and drop to it through via1. The first drawing ran a met1 strip
 and a met2 riser along every drain strip, which put 42 fF a unit side between the drains and the
-cascode sources and made the extracted cascodes' output conductance negative above 3 GHz (doc/extracted.rst).
+cascode sources and made the extracted cascodes' output conductance negative above 3 GHz (Extracted
+core, section Stability of the first drawing).
 Magic now gives 7.4 fF.
 
 The cascode gate bar of each half reaches the MIM's top plate through a via stack beside the cascode
@@ -159,8 +160,8 @@ Magic misread via3 beside via4
 Drain to cascode-source wiring
     On the extracted core each drain carries 529 fF of wiring where the estimate had 120 fF, 295 fF
     of it to the cascodes' sources (42 fF a unit side), because each drain strip runs 10 um beside
-    two source strips. The macro then misses the stability row. doc/extracted.rst gives the runs
-    and what was tried, and the fix is open.
+    two source strips. The macro then missed the stability row. Extracted core gives the runs
+    and what was tried, and the drain straps were redrawn (section Floorplan).
 
 The macro on the extracted core
 -------------------------------
@@ -170,4 +171,4 @@ parallel fingers into one multi-finger device (pa/netlist.py), which turns the 9
 back into 70 and brings a bench's run time near the schematic's. Finger by finger, the wake bench
 took 30 minutes at tt. The extracted net names differ from the schematic's (xu4a_midp for
 xu4a.midp), so the decks save both spellings and ``pa.tone`` matches either. The runs on the
-extracted core and their figures are in doc/extracted.rst.
+extracted core and their figures are in the Extracted core note.

@@ -1,11 +1,12 @@
-AM-PM of the cascode source node and the drain
-==============================================
+Linearity analysis
+==================
 
 Each side of pa_unit is an nfet_01v8 input device (54 um) under a 400 um nfet_g5v0d10v5 cascode,
 and seven units share the drain node of each side, which pa_match_out tunes with its feed coil and
 loads through a series MIM pair. The tone bench splits the high-mode AM-PM at the gate, at the
 cascode source node (midp, midn) and at the output. This note measures where the phase beyond the
-gate comes from, and records the output network change that followed.
+gate comes from, the AM-PM of the cascode source node and the drain, and records the output
+network change that followed.
 
 Every figure is from the extracted core (build/extracted/pa_core_merged.spice) unless it says
 schematic or model. The runs are ``signoff sim`` with ``--samples 0 -j 1`` on commit c9887aa, with
@@ -311,7 +312,8 @@ the same voltage. Every coil keeps Q 10 (R = 2 pi f0 L / 10). Tone bench at tt a
      - 13.79, 13.73
 
 EVM and mask margin from the model (model bench, fitted on the extracted core). The 2.42 nH
-figures at ss_cold and ff_hot are the sign-off run's in signoff/pending, not run here.
+figures at ss_cold and ff_hot are the first core's sign-off figures, which signoff/pending then
+held, and were not run here.
 
 .. list-table::
    :header-rows: 1
@@ -363,8 +365,8 @@ a scratch copy of pa_bias, the model gave (i12l22_model_*, i12l22m28_model_*):
      - 1.33%, 13.88 dBm
 
 With the raised bias the 28 um MIMs cost 0.5 dB of OP1dB at ss_hot and 0.15 dB at ff_hot against
-32 um, and ff_hot is where OP1dB is tightest. The plan records 2.42% and 14.34 dBm at ss_hot and 13.70 dBm at
-ff_hot for the original network at 12 Iref.
+32 um, and ff_hot is where OP1dB is tightest. Earlier scratch copies with the original network at
+12 Iref gave 2.42% and 14.34 dBm at ss_hot and 13.70 dBm at ff_hot (model bench, extracted core).
 
 The change at every corner
 --------------------------
@@ -531,5 +533,5 @@ which the bias's temperature slope provides (2.02% with 12 Iref above). The gate
 input device add under 2 degrees at every corner.
 
 The transistor reference now gives ss_hot 1.48 times the first cut's replica current, and with the
-gate compensation EVM there is 1.91% in the sign-off run named in the README. doc/design_notes.rst
-gives the split at every corner from that run.
+gate compensation EVM there is 1.91% in the sign-off run of commit 098805c. The design notes,
+section Linearity at sign-off, give the split at every corner from that run.

@@ -135,7 +135,7 @@ def via_column(canvas, x, y0, y1, pitch=1.0):
 
 # UNIT ROW
 
-def plan():
+def floorplan():
     """Sizes and heights of the row, from the constants. Heights are for the P half, from the row's axis."""
     p = {}
     p["xi"] = 2 * END + 0.17 + INPUT_FINGERS * (INPUT_L + 2 * UNIT_GAP + 0.17)
@@ -199,11 +199,11 @@ def unit_half(canvas, p, x0, name, side):
     # The drain and source strips of the cascode run side by side over its
     # fingers, and any wiring between them is a drain-to-source capacitance,
     # which with the source node's own capacitance gives the cascode a negative
-    # output conductance above the band (doc/extracted.rst). So a drain strip
-    # meets the diffusion only at pads every DRAIN_TAP_PITCH, each a licon,
-    # mcon, via1, via2 and via3 stack, and climbs to the output bus on met4; a met2
-    # strip on the cascode gate covers each met1 source strip, between it and
-    # the risers. A dummy keeps met2 risers down to its vss drain bar.
+    # output conductance above the band (the Extracted core note). So a drain
+    # strip meets the diffusion only at pads every DRAIN_TAP_PITCH, each a licon,
+    # mcon, via1, via2 and via3 stack, and climbs to the output bus on met4. A
+    # met2 strip on the cascode gate covers each met1 source strip, between it
+    # and the risers. A dummy keeps met2 risers down to its vss drain bar.
     drains = range(1, CASCODE_FINGERS + 1, 2)
     strips, cores, gates, contacts, (_, _, cascode1, _) = transistor(
         canvas, cascode0, p["casc0"], CASCODE_FINGERS, CASCODE_FINGER_W, CASCODE_L, CASCODE_GAP, "above", drains, drain_taps(p))
@@ -416,7 +416,7 @@ def drivers(canvas, x0, devices):
 # TOP
 
 def draw(enable_path):
-    p = plan()
+    p = floorplan()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell("pa_core")
     canvas = Canvas(top)
