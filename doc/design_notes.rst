@@ -1,13 +1,258 @@
-Bias point and load line
-========================
+Design notes
+============
 
-This note records how the high-mode bias, the output load line and the gate compensation were
-chosen for the corners. The bias point and load-line sections were written on the schematic, before
-the core was drawn. The later sections are from the extracted core, and each names its runs.
+troika_pa's high-mode path is an input pi-network, seven cascode units on shared gates and drains,
+and an output L-network. pa_bias sets the input devices' bias and the cascode gates, pa_gate_comp
+holds the gate network's phase against drive, and pa_seq brings the blocks up in order. Each
+section below gives a block as it stands and why it is so. Figures with no other run named are from
+the ``signoff run signoff/pa.toml`` of ``.ci/run`` on commit 098805c (extracted core of pa_core,
+the other blocks from their schematics). Operating-point voltages are read from the tone bench's
+operating point in ``signoff sim signoff/pa.toml tone model --corner C -j 2`` on commit 8542206,
+which changed no circuit after 098805c. The investigations that led here are under History at
+the end.
 
-Bias point
-----------
+pa_unit
+-------
 
+Each side of a unit is an nfet_01v8 input device of 54 um (nine 6 um fingers at L 0.15 um) under
+an nfet_g5v0d10v5 cascode of 400 um (40 fingers of 10 um at L 0.5 um). The two cascodes share
+their gate cg, whose 2 pF MIM to vss holds it against the second harmonic, while the differential
+signal cancels there.
+
+- The input width puts the unit at about 20 uA/um, where the class-AB expansion cancels the
+  gradual gain sag of a higher density (Design failures, section Early compression at a high bias
+  density). The gm/ID sizing (``make gmid``) gives 54 um at that density. At tt the seven units
+  draw 7.89 mA a side in the core bench (``signoff sim signoff/pa_core.toml core --corner tt`` on
+  commit 8542206), 20.9 uA/um, and vbias is 0.811 V at tt, 0.873 V at ss_cold, 0.813 V at ss_hot
+  and 0.756 V at ff_hot.
+- The cascode width keeps the input device in saturation at the current peaks of full drive. The
+  gm/ID sizing gives 348 um, and 200 um had let the input drains fall to 0.10 V (Design failures,
+  section Input device out of Vds at full drive). The least input-device Vds at the OP1dB step is
+  0.41 V at tt and 0.35 V at ss_cold.
+- The cascode's gate-source and source junction capacitance make up most of the cascode source
+  node, whose pole sets most of the AM-PM (Linearity analysis). The width is held by the peak
+  current, so it is no free lever there (R32).
+
+pa_enable
+---------
+
+pa_enable shifts a cell's enable from VDD18 to VDDPA and ties the cell's cg to vcas (on) or to vss
+(off). Every device is a 5 V device, the input inverter too, because VDD18 at 1.95 V would sit at
+the full rating of an nfet_01v8. The cross-coupled latch has a weak keeper (XMK) and pull-down
+(XMX), so with VDD18 absent both inputs are low and the latch falls to off, also from the on state
+(R4).
+
+The switch driver's pull-up XMP4 is 0.42 um by 18 um, so cg ramps over 60 to 95 ns and the seven
+units draw under 1 mA from vcas when they switch on together (Design failures, section vcas droop
+when every cell turns on). The on switch XMS1 (40 um) is a source follower while its gate ramps, so
+the cg current scales with its load. XMS2 holds cg at vss while the cell is off.
+
+pa_bias
+-------
+
+pa_bias joins three blocks and closes the loops that each brings out at a port pair, so that the
+loop and ref_loop benches can open them there: the reference and replicas (pa_bias_ref), the vcas
+follower (pa_vcas_follower) and the vcomp generator (pa_comp_bias). bias_en and cas_en each cross
+to VDDPA in a level shifter of the pa_enable kind, which resolves to off without VDD18.
+
+The reference
+~~~~~~~~~~~~~
+
+The vbias replica is fed from a transistor reference. An nfet_01v8 pair in weak inversion (XMA1 and
+XMA2, 1 to 2 in width and 4 to 1 in current, 2 um by 2 um fingers) puts a few Ut across a triode
+nfet_01v8 (XMA3), so the current is a multiple of the nfet's specific current and holds no
+resistor. A 5 V cascode (XMK2) keeps the thin drains under 1.95 V, and the long PMOS mirror (XMQ1
+to XMQ3, L 8 um) is driven by a native follower (XMH1), so the loop's slow node is the MIM XCD and
+not the mirror gates. A start-up kick pulls the mirror on until XMS8 sees the pair
+conduct, and then only XMS9's leakage flows.
+
+XMO1 copies the reference into XMO3, and XMP4 (19 fingers against XMO3's 2) feeds the replica XMR1,
+three of the unit's 6 um fingers (18 um), whose drain a cascode replica (XMC1) holds near the
+unit's own. Its gate is rcas, the vcas copy of the replica stack, which bias_en enables, so vbias is
+defined from bias_en on while vcas is still at 0 V (R19). The replica current is 354 uA at tt,
+335 uA at ss_cold, 305 uA at ss_hot and 376 uA at ff_hot (startup bench). It agrees within 0.1 uA
+between resistors high and low at one process and temperature (Corner crossings), and it is about
+9% lower at ss_hot than at ss_cold, where the first reference was 17% lower (History). 18 um keeps the replica's own mismatch inside the op1db_mismatch row (14.88 dBm at
+the least of 30 samples at tt).
+
+The threshold reference sets vcas alone (R30). Its current is a 5 V nfet's Vgs (XMN1) over a
+res_high_po resistor (XR1), 30.4 uA at tt (startup bench, commit 8542206), and it follows the
+resistor corner. 2 Iref from it runs through the vcas replica stack: the native follower copy XMR2,
+the cascode replica XMR3 (1/20 of the unit's cascode) and the knee resistor XR2. The knee drop
+stands for the input device's drain at quiescent. XMR2 is native because a 5 V nfet with its
+source at vcas needs about 1.3 V of Vgs with body effect, which would leave the stack's current
+source no headroom at 3.0 V.
+
+The vcas follower
+~~~~~~~~~~~~~~~~~
+
+vcas is driven by a flipped follower that can source several mA into the cg nodes while idling at
+a fraction of a mA (R1). XMF1 (native, 64 um at L 2 um) runs at twice XMR2's width and current, so
+vcas sits on rcas, and its drain drives the PMOS XMF2 (180 um), which sources the cg charge. The
+sense branch runs at 4 Iref, which keeps the drive node's pole clear of the crossover with every
+cell on. The drive node's pole still sits below the crossover that a bare capacitor at vcas would
+give, so the 39 pF reservoir XCV sits behind about 230 ohm (XRZ), whose zero gives the light loads
+their phase. The enable switches in series with the cg bypasses do the same for the full load.
+
+vcas is the cascode replica's Vgs over a knee resistor carrying 2 Iref. It reads 1.69 V at tt,
+1.65 V at ss_cold, 1.60 V at ss_hot and 1.57 V at ff_hot (startup bench). Above about 1.75 V at tt
+the follower's own devices leave saturation, and at ss_cold the follower's headroom is what limits
+the droop when every unit switches on. The loop keeps at least 62.8 degrees of phase margin
+(ff_hot), and vcas droops 6 mV at tt and 83 mV at ss_cold when every unit switches on, over the
+50 mV design target (``signoff/pending``). Both native devices are drawn at L 2 um to hold XMF1's
+leakage in power-down (Design failures, section Native follower leakage in power-down).
+
+The vcomp generator
+~~~~~~~~~~~~~~~~~~~
+
+vcomp biases the gate compensation. A thin pfet diode (XMD1, L 0.5 um like the compensation pfets,
+0.03 uA/um) on a thin nfet diode (XMD2, 0.3 uA/um), fed with Iref/2, sits about 0.1 V under
+Vtn + abs(Vtp) and follows the corner: 1.424 V at tt, 1.681 V at ss_cold, 1.287 V at ss_hot and
+1.203 V at ff_hot. That keeps the pfets' inversion edge just under the quiescent gate, where their
+capacitance rise with drive is largest and least sensitive to vcomp. bias_en low clamps vcomp to
+vss.
+
+pa_match_in
+-----------
+
+The input network is a pi: 4 pF MIM DC blocks, a 0.6 pF shunt MIM at each coil's input, a 5.4 nH
+series coil of Q 10 and the gates, which carry about 1 pF with the compensation pfets. The core's
+gates alone carry 0.59 pF, and an L-network from 50 ohm can absorb at most 1/(2 x 50 ohm x omega),
+0.65 pF, so the pfets' 0.35 pF a gate needed the shunt element. The gates are fed from vbias
+through 175 ohm res_high_po resistors, about 310 ohm differential with the gate's own loss. That
+keeps the step-up under 320 ohm differential, so the gates' swing at full drive stays inside the
+input devices' rating (R3). A 2 pF MIM on vbias returns the common mode. S11 is -28.9 dB at tt.
+
+pa_gate_comp
+------------
+
+The input devices are biased just above threshold, where their gate capacitance is still rising
+steeply but is concave in the gate voltage. Under drive the swing below threshold loses more
+capacitance than the swing above it gains, so the large-signal capacitance falls and the gate
+network's phase leads. pa_gate_comp puts a thin pfet MOS capacitor (W 300 um, L 0.5 um, 5 um
+fingers for a low poly resistance) on each gate, with source, drain and well on vcomp. Its
+inversion edge sits just under the quiescent gate, so its large-signal capacitance rises with
+drive. The surplus over the input devices' fall turns the gate side's AM-PM negative (-0.78
+degrees at tt, -1.20 at ss_hot) and offsets part of the cascode source node's and the drain's. The
+channel charge returns through a 1 pF MIM beside the pfets. The pfets sit beside the input network
+and not in the core, because they load only the shared gate nets.
+
+Note that the models are quasi-static. At L 0.5 um the pfet's channel charges through both ends in
+about 7 ps near inversion, so the capacitance should follow the carrier, but neither the poly gate
+resistance of the 5 um fingers nor a slower channel is in the simulation.
+
+pa_match_out
+------------
+
+The output network is a high-pass L. A 2.2 nH feed coil of Q 10 from each drain to VDDPA tunes out
+the extracted drain, about 1.4 pF with its wiring, beside the series pair. Each series capacitor is
+two 28 um MIMs (1.6 pF each, 0.8 pF in series), which puts a 184 ohm load line at the drain, so
+14 dBm needs less cascode current swing and the cascode source node's pole moves less with drive
+(Linearity analysis, section The output network). The pair's middle node is tied to vcas through
+about 20 kohm of res_high_po, so the drain-side MIM never holds VDDPA plus the swing (R5).
+
+pa_core
+-------
+
+pa_core holds the seven units in the order 4 2 4 1 4 2 4 (xu4a xu2a xu4b xu1 xu4c xu2b xu4d) and the
+three enable drivers, repeated as instances rather than with m=. It is drawn with gdstk (Layout of
+pa_core), and every row of signoff/pa.toml runs on its extraction. The drain straps meet each
+cascode drain strip at two contact stacks and climb on met4, which holds the drain-to-source
+wiring at 7.4 fF a unit side and keeps mu at or above 1 (Extracted core).
+
+pa_seq
+------
+
+pa_seq is the wake-up sequencer on the 40 MHz clock (rtl/pa_seq.sv). It takes rst_n through a
+two-flop synchroniser on its gated clock, and the clock gate stays open until that synchroniser
+has released (R18, R22). It synchronises pd in two flip-flops on the free-running clock, and
+cell_en follows the mode only after three equal samples of the synchronised bus (R11). In
+power-down it gates its own clock with the kit's clock-gate cell (R7). The sequence is in the
+datasheet, section Wake-up and power-down.
+
+Its testbench in tests/seq runs it in Icarus with the kit's functional cell models against a
+reference model of the sequence and of the gated clock, output by output at every cycle, and its
+reset test starts six copies from power-up. Both are zero-delay logic simulations. The analog
+benches co-simulate it in d_cosim.
+
+The flow (flow/) takes rtl/pa_seq.sv through the stock OpenROAD flow for sky130hd with the slow (ss,
+100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a 25 ns clock and a 5% derate, in about
+three minutes. The
+ungated branch of the clock tree keeps toggling in power-down, so it is built from clkbuf_2 with no
+latency balancing across the gate and no dummy loads (Design failures, section Sequencer clock
+tree in power-down). The idle bench simulates the flow's final netlist in the kit's transistor-level
+cells on VDD18, with its clock running through the power-down window, pd high and rst_n released,
+so ``idle.ipd_ua`` counts the sequencer: 5.65 uA at ff_hot (0.96 uA without it, Design failures,
+section Native follower leakage in power-down). The routed wiring is not in that netlist and stands
+in ``signoff/pending``. The idle bench takes about 3.5 minutes a corner.
+
+Linearity at sign-off
+---------------------
+
+EVM is set by AM-PM, and three cuts brought it under the specification's 2.51% at every corner
+and at every crossing (Corner crossings):
+the gate compensation (pa_gate_comp), the output network retuned for the extracted drain at a
+184 ohm load line, and the transistor reference, which gives the hot corners more input current
+than a resistor-referenced one. AM-PM is the tone bench's phase change from -20 dBm available to
+the step nearest 14 dBm output, split at the gate, the cascode source node and the output. EVM is
+from the model bench at 3 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - replica current
+     - AM-PM
+     - gate, source node, output
+     - EVM
+     - OP1dB
+     - PAE at OP1dB
+   * - tt
+     - 354 uA
+     - +0.68
+     - -0.78, -1.05, +2.51
+     - 1.18%
+     - 15.52 dBm
+     - 30.3%
+   * - ss_cold
+     - 335 uA
+     - +0.65
+     - -1.10, -1.29, +3.04
+     - 1.46%
+     - 14.93 dBm
+     - 31.4%
+   * - ss_hot
+     - 305 uA
+     - +5.31
+     - -1.20, +2.21, +4.30
+     - 1.91%
+     - 14.69 dBm
+     - 28.6%
+   * - ff_hot
+     - 376 uA
+     - +0.29
+     - -0.37, -1.45, +2.10
+     - 1.31%
+     - 14.22 dBm
+     - 22.9%
+
+Against the first cut's 8 Iref the replica current is 1.46 times at tt, 1.35 at ss_cold, 1.48 at
+ss_hot and 1.55 at ff_hot. The quiescent power at tt rose from 40.5 to 56.1 mW, inside the 80 mW
+row, and OP1dB fell by 2.8 to 3.8 dB, which the margin over the 13 dBm row allowed. ss_hot still
+carries the most AM-PM, because its cascode source node's pole sits lowest (Linearity analysis).
+The AM-AM no longer expands at any corner, and it falls by 0.46 to 0.64 dB before 3 dB under OP1dB,
+under the -0.5 dB design target at three corners (``signoff/pending``).
+
+History
+-------
+
+The sections below are the investigations and earlier designs that led to the circuit above. Each
+gives its runs, and a figure here belongs to the design as it stood at that step.
+
+Bias point on the first reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This section was written on the schematic, before the core was drawn, with the first reference.
 The input device's AM-AM is flattest where its third-order transconductance changes sign. ``make
 gmid`` sweeps one 6 um finger of the input device at 0.5 V drain at each corner and takes the
 quasi-static gain of a sine of up to 0.3 V on its gate. It writes build/gmid/flat_density.csv.
@@ -42,20 +287,19 @@ resistor corner (42.3 uA at ss_cold with resistors low, 22.0 uA at ff_hot with t
 17% from ss_cold to ss_hot. The replica then ran about 20 mV below the flat point at ss_hot, where
 the gain expanded 0.7 dB and the cascode source node's pole sat lowest.
 
-The replica is now fed from a transistor reference in pa_bias_ref. An nfet_01v8 pair in weak
-inversion (1 to 2 in width, 4 to 1 in current) puts a few Ut across a triode nfet_01v8, so the
-current is a multiple of the nfet's specific current and holds no resistor. Between resistors high
-and low at one process and temperature it agrees within 0.1 uA. It is about 9% lower at ss_hot
-than at ss_cold, where the first reference was 17% lower, so relative to the first cut the input
-current rises with temperature by the amount that linearity asked for at ss_hot. The replica
-current (startup bench ``iref_replica_ua``) and vbias are given in the linearity section below.
+The transistor reference replaced it (pa_bias above). Between resistors high and low at one
+process and temperature it agrees within 0.1 uA, and it is about 9% lower at ss_hot than at
+ss_cold, where the first reference was 17% lower, so relative to the first cut the input current
+rises with temperature by the amount that linearity asked for at ss_hot.
 
-Load line
----------
+Load line of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This section was written on the schematic, before the core was drawn.
 
 With vcas at 1.60 V at ss_hot the existing units carry 56 mA peak a side at the drive step nearest
 OP1dB and 70 mA at full drive (tone bench with the cascode current saved, a scratch copy). The
-plan's 45 to 55 mA was therefore reached without wider devices, and the cascode drain capacitance
+design target of 45 to 55 mA was therefore reached without wider devices, and the cascode drain capacitance
 and the coil loss stayed as they were. The same scratch bench swept the output series capacitors
 and the drain coils at ss_hot (vbias 0.79 V, vcas 1.65 V):
 
@@ -102,31 +346,10 @@ and the drain coils at ss_hot (vbias 0.79 V, vcas 1.65 V):
 A lower load line buys OP1dB with gain, and the drain coil is near its best. We kept the first
 cut's 32 um series MIMs and 2.42 nH coils, which balance the gain row at ss_hot against OP1dB.
 After the core was drawn, its drain wiring detuned that choice, and the output network was retuned
-for linearity to 2.2 nH coils and 28 um MIMs, a 184 ohm load line (doc/linearity_analysis.rst).
+for linearity to 2.2 nH coils and 28 um MIMs, a 184 ohm load line (Linearity analysis, section The output network).
 
-vcas
-----
-
-vcas is the cascode replica's Vgs over a knee resistor carrying 2 Iref. It reads 1.69 V at tt,
-1.65 V at ss_cold, 1.60 V at ss_hot and 1.57 V at ff_hot (startup bench). Above about 1.75 V at tt
-the follower's own devices leave saturation, and at ss_cold the follower's headroom is what limits
-the droop when every unit switches on.
-
-Gate capacitance compensation
------------------------------
-
-The input devices are biased just above threshold, where their gate capacitance is still rising
-steeply but is concave in the gate voltage. Under drive the swing below threshold loses more
-capacitance than the swing above it gains, so the large-signal capacitance falls and the gate
-network's phase leads. pa_gate_comp puts a thin pfet MOS capacitor (W 300 um, L 0.5 um) on each
-gate, with source, drain and well on vcomp. Its inversion edge sits just under the quiescent gate,
-so its large-signal capacitance rises with drive. The surplus over the input devices' fall turns
-the gate side's AM-PM negative and offsets part of the cascode source node's and the drain's.
-
-vcomp comes from pa_comp_bias in pa_bias, a thin pfet diode (L 0.5 um, 0.03 uA/um) on a thin nfet
-diode (0.3 uA/um) fed with Iref/2. It sits about 0.1 V under Vtn + abs(Vtp) and follows the corner,
-which keeps the pfet near the vcomp where its capacitance rise is largest and flattest. bias_en low
-clamps vcomp to vss. The channel charge returns through a 1 pF MIM beside the pfets.
+Gate compensation trials
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every figure in this section is from the extracted core with the schematics of the other blocks,
 on the first reference and the first output network (scratch runs of commit c9887aa with the
@@ -247,62 +470,3 @@ At the sign-off bias, a scratch copy of commit 098805c with vcomp and vss swappe
 so that the pfets' channel sat at 0 V, gave EVM of 1.14, 1.46, 1.95 and 1.23% at tt, ss_cold,
 ss_hot and ff_hot (model bench), against 1.18, 1.46, 1.91 and 1.31% with vcomp. So at that bias
 the compensation's effect does not hang on vcomp, and its bias has not been optimised further.
-
-Note that the models are quasi-static. At L 0.5 um the pfet's channel charges through both ends in
-about 7 ps near inversion, so the capacitance should follow the carrier, but neither the poly gate
-resistance of the 5 um fingers nor a slower channel is in the simulation.
-
-Linearity at sign-off
----------------------
-
-The three cuts together, from the ``signoff run signoff/pa.toml`` of ``.ci/run`` on commit 098805c
-(extracted core, the other blocks from their schematics). AM-PM is the tone bench's phase change
-from -20 dBm available to the step nearest 14 dBm output, split at the gate, the cascode source
-node and the output. EVM is from the model bench at 3 dBm.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - replica current
-     - AM-PM
-     - gate, source node, output
-     - EVM
-     - OP1dB
-     - PAE at OP1dB
-   * - tt
-     - 354 uA
-     - +0.68
-     - -0.78, -1.05, +2.51
-     - 1.18%
-     - 15.52 dBm
-     - 30.3%
-   * - ss_cold
-     - 335 uA
-     - +0.65
-     - -1.10, -1.29, +3.04
-     - 1.46%
-     - 14.93 dBm
-     - 31.4%
-   * - ss_hot
-     - 305 uA
-     - +5.31
-     - -1.20, +2.21, +4.30
-     - 1.91%
-     - 14.69 dBm
-     - 28.6%
-   * - ff_hot
-     - 376 uA
-     - +0.29
-     - -0.37, -1.45, +2.10
-     - 1.31%
-     - 14.22 dBm
-     - 22.9%
-
-Against the first cut's 8 Iref the replica current is 1.46 times at tt, 1.35 at ss_cold, 1.48 at
-ss_hot and 1.55 at ff_hot. The quiescent power at tt rose from 40.5 to 56.1 mW, inside the 80 mW
-row, and OP1dB fell by 2.8 to 3.8 dB, which the margin over the 13 dBm row allowed. ss_hot still
-carries the most AM-PM, because its cascode source node's pole sits lowest (doc/linearity_analysis.rst).
-The AM-AM no longer expands at any corner, and it falls by 0.46 to 0.64 dB before 3 dB under OP1dB,
-under the plan's -0.5 dB aim at three corners (``signoff/pending``).
-
