@@ -91,7 +91,8 @@ test:
 
 # DATASHEET
 # From the run folder of a whole `signoff run signoff/pa.toml`; RUN_NAME is
-# printed under each plot and above the figures table.
+# printed under each plot and above the figures tables of the datasheet and
+# the README.
 RUN ?= build/signoff/pa/spec
 RUN_NAME ?= the sign-off run in $(RUN)
 
@@ -99,7 +100,8 @@ plots:
 	$(PYTHON) -m pa.plots --spec $(RUN) --source "$(RUN_NAME)" --out doc
 
 datasheet:
-	$(PYTHON) -m pa.datasheet --values $(RUN)/values.csv --run "$(RUN_NAME)" --doc doc/datasheet.rst
+	$(PYTHON) -m pa.datasheet --values $(RUN)/values.csv --run "$(RUN_NAME)" --doc doc/datasheet.rst \
+	  --readme README.md
 
 signoff: rtl extract routed
 	for config in signoff/*.toml; do \
