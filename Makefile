@@ -27,7 +27,7 @@ build/rtl/pa_seq_cosim.vvp: rtl/pa_seq.sv benches/pa_seq_cosim.sv
 # Compiled on every run, so a patched copy of rtl/pa_seq.sv is never judged by
 # an older build. A run fails unless vvp ends cleanly and prints its figure.
 SEQ_SEED ?= 4513
-SEQ_SIM = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v rtl/pa_seq.sv
+SEQ_SIM = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -Itests/seq $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v rtl/pa_seq.sv
 
 seq-bench:
 	mkdir -p build/rtl

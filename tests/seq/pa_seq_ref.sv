@@ -17,12 +17,7 @@ module pa_seq_ref (
   localparam int BIAS_CYCLES = 12;
   localparam int CAS_CYCLES = 6;
 
-  localparam logic [2:0] STAGE_OFF = 3'd0;
-  localparam logic [2:0] STAGE_BIAS = 3'd1;
-  localparam logic [2:0] STAGE_CAS = 3'd2;
-  localparam logic [2:0] STAGE_ON = 3'd3;
-  localparam logic [2:0] STAGE_DROP_CAS = 3'd4;
-  localparam logic [2:0] STAGE_DROP_BIAS = 3'd5;
+  `include "pa_seq_stages.svh"
 
   // FREE-RUNNING PART
   logic [1:0] pd_seen;      // [1] is the synchronised pd

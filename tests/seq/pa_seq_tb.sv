@@ -7,12 +7,7 @@ module pa_seq_tb;
   localparam int MAX_PRINTED = 200;
   localparam int RANDOM_STEPS = 3000;
 
-  localparam logic [2:0] OFF = 3'd0;
-  localparam logic [2:0] BIAS = 3'd1;
-  localparam logic [2:0] CAS = 3'd2;
-  localparam logic [2:0] ON = 3'd3;
-  localparam logic [2:0] DROP_CAS = 3'd4;
-  localparam logic [2:0] DROP_BIAS = 3'd5;
+  `include "pa_seq_stages.svh"
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -61,12 +56,12 @@ module pa_seq_tb;
 
   function automatic string stage_name(input logic [2:0] stage);
     case (stage)
-      OFF:       return "OFF";
-      BIAS:      return "BIAS";
-      CAS:       return "CAS";
-      ON:        return "ON";
-      DROP_CAS:  return "DROP_CAS";
-      DROP_BIAS: return "DROP_BIAS";
+      STAGE_OFF:       return "OFF";
+      STAGE_BIAS:      return "BIAS";
+      STAGE_CAS:       return "CAS";
+      STAGE_ON:        return "ON";
+      STAGE_DROP_CAS:  return "DROP_CAS";
+      STAGE_DROP_BIAS: return "DROP_BIAS";
       default:   return "unknown";
     endcase
   endfunction
@@ -256,11 +251,11 @@ module pa_seq_tb;
     test = $sformatf("reset in %s, %0d cycles, pd %b at release", stage_name(stage), hold, pd_at_release);
     pd = 1'b1;
     cycles(8);
-    if (stage != OFF) begin
+    if (stage != STAGE_OFF) begin
       mode = 2'b10;
       pd = 1'b0;
-      if (stage == DROP_CAS || stage == DROP_BIAS) begin
-        wait_stage(ON);
+      if (stage == STAGE_DROP_CAS || stage == STAGE_DROP_BIAS) begin
+        wait_stage(STAGE_ON);
         pd = 1'b1;
       end
       wait_stage(stage);
@@ -411,7 +406,7 @@ module pa_seq_tb;
     power_down();
 
     // reset in every stage
-    for (int stage = OFF; stage <= DROP_BIAS; stage++)
+    for (int stage = STAGE_OFF; stage <= STAGE_DROP_BIAS; stage++)
       for (int hold = 0; hold <= 2; hold++) begin
         reset_in(stage, hold, 1'b1);
         reset_in(stage, hold, 1'b0);
@@ -425,7 +420,7 @@ module pa_seq_tb;
     cycles(40);
     checking = 1'b0;
 
-    for (int stage = OFF; stage <= DROP_BIAS; stage++) begin
+    for (int stage = STAGE_OFF; stage <= STAGE_DROP_BIAS; stage++) begin
       test = "coverage";
       if (!pd_rose_in[stage]) fail($sformatf("pd never rose in %s", stage_name(stage)));
       if (!reset_fell_in[stage]) fail($sformatf("rst_n never fell in %s", stage_name(stage)));
