@@ -256,8 +256,18 @@ drain current's change with drive, and with it the memory that the fault plants.
 stands in ``signoff/pending`` (feed_coil_unit_margin). A second fault, feed_coil_decimal, drops the
 same coils' decimal point (22n for 2.2n), and its row is evm. In the ``.ci/run`` of commit f496826
 the patched copy gave 2.84% at tt, 2.45% at ss_cold, 4.01% at ss_hot and 3.31% at ff_hot, and the
-fault was caught. On commit ef1aa79, with the first network
-(2.42u for 2.42n) and ``signoff run signoff/pa.toml --only faults -j 3``, the patched copy gave:
+fault was caught.
+
+Both faults were run again when the model bench took the tone bench's fit of the fundamental
+(commit 8fa36a4), with ``signoff sim signoff/pa.toml model --corner C -j 1`` on a patched copy at
+each corner. feed_coil_unit gave gcomp_err_db of 0.5060, 0.3287, 0.4363 and 0.2385 dB at tt,
+ss_cold, ss_hot and ff_hot, so it is still caught at tt alone, and feed_coil_decimal gave EVM of
+2.837, 2.456, 4.010 and 3.311%, still past the row at tt, ss_hot and ff_hot. The same runs on
+commit 8542206, with the model bench's own fit, gave 0.5064, 0.3285, 0.4360 and 0.2380 dB and
+2.836, 2.455, 4.007 and 3.308%.
+
+On commit ef1aa79, with the first network (2.42u for 2.42n) and ``signoff run signoff/pa.toml
+--only faults -j 3``, the patched copy gave:
 
 .. list-table::
    :header-rows: 1
