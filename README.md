@@ -38,7 +38,7 @@ From the signoff run of .ci/run on commit 098805c, extracted core. The worst cor
 
 "extracted core" means Magic's extraction of pa_core with the bias, the networks, the gate
 compensation and the benches' logic buffers from their schematics. That run ended SIGNOFF PASS for
-signoff/pa.toml and signoff/pa_core.toml, and the datasheet (doc/datasheet.rst) gives every row at
+signoff/pa.toml and signoff/pa_core.toml, and the datasheet gives every row at
 every corner, the figures that have no row, the pins, the modes and the wake-up sequence.
 
 ## Blocks
