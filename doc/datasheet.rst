@@ -61,8 +61,8 @@ ff_hot      ff      3.6 V   1.95 V 85 C, low
 =========== ======= ======= ====== =================
 
 The stability bench also runs each corner at -40 C and 85 C. The crossings of the supply,
-temperature and passive ranges outside these four corners are in the Corner crossings note, where every
-row is met.
+temperature and passive ranges outside these four corners are in the Corner crossings note, where
+every row is met.
 
 Wake-up and power-down
 ----------------------
@@ -82,7 +82,8 @@ Plots
 
 The high-mode AM-AM and AM-PM at each corner. No corner expands before it compresses. Up to 14 dBm
 output the phase moves by at most 0.7 degrees at tt, ss_cold and ff_hot and by 5.3 degrees at
-ss_hot, where the cascode source node's pole moves most with the class-AB current.
+ss_hot, where the cascode source node's pole moves most with the class-AB current (tone bench,
+sign-off run of commit 098805c).
 
 .. image:: pae_modes.png
 
@@ -93,9 +94,10 @@ The wake-up from power-down in high mode, then the steps to medium and low mode,
 
 .. image:: evm.png
 
-EVM from the model at each corner against average output power. At 3 dBm it is 1.2% at tt and
-1.9% at ss_hot, the worst corner, against the specification's 2.51%. The output power at which EVM
-reaches 2.51% is the row evm_limited_power in the figures table.
+EVM from the model at each corner against average output power. At 3 dBm it is 1.2% at tt and 1.9%
+at ss_hot, the worst corner (model bench, sign-off run of commit 098805c), against the
+specification's 2.51%. The output power at which EVM reaches 2.51% is the row evm_limited_power in
+the figures table.
 
 .. image:: spectrum.png
 

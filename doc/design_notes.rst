@@ -24,11 +24,11 @@ signal cancels there.
   density). The gm/ID sizing (``make gmid``) gives 54 um at that density. At tt the seven units
   draw 7.89 mA a side in the core bench (``signoff sim signoff/pa_core.toml core --corner tt`` on
   commit 8542206), 20.9 uA/um, and vbias is 0.811 V at tt, 0.873 V at ss_cold, 0.813 V at ss_hot
-  and 0.756 V at ff_hot.
+  and 0.756 V at ff_hot (tone bench operating point, commit 8542206).
 - The cascode width keeps the input device in saturation at the current peaks of full drive. The
   gm/ID sizing gives 348 um, and 200 um had let the input drains fall to 0.10 V (Design failures,
   section Input device out of Vds at full drive). The least input-device Vds at the OP1dB step is
-  0.41 V at tt and 0.35 V at ss_cold.
+  0.41 V at tt and 0.35 V at ss_cold (tone bench, sign-off run of commit 098805c).
 - The cascode's gate-source and source junction capacitance make up most of the cascode source
   node, whose pole sets most of the AM-PM (Linearity analysis). The width is held by the peak
   current, so it is no free lever there (R32).
@@ -67,13 +67,14 @@ not the mirror gates. A start-up kick pulls the mirror on until XMS8 sees the pa
 conduct, and then only XMS9's leakage flows.
 
 XMO1 copies the reference into XMO3, and XMP4 (19 fingers against XMO3's 2) feeds the replica XMR1,
-three of the unit's 6 um fingers (18 um), whose drain a cascode replica (XMC1) holds near the
-unit's own. Its gate is rcas, the vcas copy of the replica stack, which bias_en enables, so vbias is
+three of the unit's 6 um fingers (18 um), whose drain a cascode replica (XMC1) holds near the unit's
+own. Its gate is rcas, the vcas copy of the replica stack, which bias_en enables, so vbias is
 defined from bias_en on while vcas is still at 0 V (R19). The replica current is 354 uA at tt,
-335 uA at ss_cold, 305 uA at ss_hot and 376 uA at ff_hot (startup bench). It agrees within 0.1 uA
-between resistors high and low at one process and temperature (Corner crossings), and it is about
-9% lower at ss_hot than at ss_cold, where the first reference was 17% lower (History). 18 um keeps the replica's own mismatch inside the op1db_mismatch row (14.88 dBm at
-the least of 30 samples at tt).
+335 uA at ss_cold, 305 uA at ss_hot and 376 uA at ff_hot (startup bench, sign-off run of commit
+098805c). It agrees within 0.1 uA between resistors high and low at one process and temperature
+(Corner crossings), and it is about 9% lower at ss_hot than at ss_cold, where the first reference
+was 17% lower (History). 18 um keeps the replica's own mismatch inside the op1db_mismatch row (14.88
+dBm at the least of 30 samples at tt).
 
 The threshold reference sets vcas alone (R30). Its current is a 5 V nfet's Vgs (XMN1) over a
 res_high_po resistor (XR1), 30.4 uA at tt (startup bench, commit 8542206), and it follows the
@@ -97,20 +98,21 @@ their phase. The enable switches in series with the cg bypasses do the same for 
 vcas is the cascode replica's Vgs over a knee resistor carrying 2 Iref. It reads 1.69 V at tt,
 1.65 V at ss_cold, 1.60 V at ss_hot and 1.57 V at ff_hot (startup bench). Above about 1.75 V at tt
 the follower's own devices leave saturation, and at ss_cold the follower's headroom is what limits
-the droop when every unit switches on. The loop keeps at least 62.8 degrees of phase margin
-(ff_hot), and vcas droops 6 mV at tt and 83 mV at ss_cold when every unit switches on, over the
-50 mV design target (``signoff/pending``). Both native devices are drawn at L 2 um to hold XMF1's
+the droop when every unit switches on. In the sign-off run of commit 098805c the loop keeps
+at least 62.8 degrees of phase margin (loop bench, ff_hot), and vcas droops 6 mV at tt and 83 mV
+at ss_cold when every unit switches on (startup bench), over the 50 mV design target
+(``signoff/pending``). Both native devices are drawn at L 2 um to hold XMF1's
 leakage in power-down (Design failures, section Native follower leakage in power-down).
 
 The vcomp generator
 ~~~~~~~~~~~~~~~~~~~
 
 vcomp biases the gate compensation. A thin pfet diode (XMD1, L 0.5 um like the compensation pfets,
-0.03 uA/um) on a thin nfet diode (XMD2, 0.3 uA/um), fed with Iref/2, sits about 0.1 V under
-Vtn + abs(Vtp) and follows the corner: 1.424 V at tt, 1.681 V at ss_cold, 1.287 V at ss_hot and
-1.203 V at ff_hot. That keeps the pfets' inversion edge just under the quiescent gate, where their
-capacitance rise with drive is largest and least sensitive to vcomp. bias_en low clamps vcomp to
-vss.
+0.03 uA/um) on a thin nfet diode (XMD2, 0.3 uA/um), fed with Iref/2, sits about 0.1 V under Vtn +
+abs(Vtp) and follows the corner: 1.424 V at tt, 1.681 V at ss_cold, 1.287 V at ss_hot and 1.203 V at
+ff_hot (tone bench operating point, commit 8542206). That keeps the pfets' inversion edge just under
+the quiescent gate, where their capacitance rise with drive is largest and least sensitive to vcomp.
+bias_en low clamps vcomp to vss.
 
 pa_match_in
 -----------
@@ -121,7 +123,8 @@ gates alone carry 0.59 pF, and an L-network from 50 ohm can absorb at most 1/(2 
 0.65 pF, so the pfets' 0.35 pF a gate needed the shunt element. The gates are fed from vbias
 through 175 ohm res_high_po resistors, about 310 ohm differential with the gate's own loss. That
 keeps the step-up under 320 ohm differential, so the gates' swing at full drive stays inside the
-input devices' rating (R3). A 2 pF MIM on vbias returns the common mode. S11 is -28.9 dB at tt.
+input devices' rating (R3). A 2 pF MIM on vbias returns the common mode. S11 is -28.9 dB at tt
+(ac bench, sign-off run of commit 098805c).
 
 pa_gate_comp
 ------------
@@ -129,13 +132,13 @@ pa_gate_comp
 The input devices are biased just above threshold, where their gate capacitance is still rising
 steeply but is concave in the gate voltage. Under drive the swing below threshold loses more
 capacitance than the swing above it gains, so the large-signal capacitance falls and the gate
-network's phase leads. pa_gate_comp puts a thin pfet MOS capacitor (W 300 um, L 0.5 um, 5 um
-fingers for a low poly resistance) on each gate, with source, drain and well on vcomp. Its
-inversion edge sits just under the quiescent gate, so its large-signal capacitance rises with
-drive. The surplus over the input devices' fall turns the gate side's AM-PM negative (-0.78
-degrees at tt, -1.20 at ss_hot) and offsets part of the cascode source node's and the drain's. The
-channel charge returns through a 1 pF MIM beside the pfets. The pfets sit beside the input network
-and not in the core, because they load only the shared gate nets.
+network's phase leads. pa_gate_comp puts a thin pfet MOS capacitor (W 300 um, L 0.5 um, 5 um fingers
+for a low poly resistance) on each gate, with source, drain and well on vcomp. Its inversion edge
+sits just under the quiescent gate, so its large-signal capacitance rises with drive. The surplus
+over the input devices' fall turns the gate side's AM-PM negative (-0.78 degrees at tt, -1.20 at
+ss_hot, tone bench, sign-off run of commit 098805c) and offsets part of the cascode source node's
+and the drain's. The channel charge returns through a 1 pF MIM beside the pfets. The pfets sit
+beside the input network and not in the core, because they load only the shared gate nets.
 
 Note that the models are quasi-static. At L 0.5 um the pfet's channel charges through both ends in
 about 7 ps near inversion, so the capacitance should follow the carrier, but neither the poly gate
@@ -287,10 +290,10 @@ resistor corner (42.3 uA at ss_cold with resistors low, 22.0 uA at ff_hot with t
 17% from ss_cold to ss_hot. The replica then ran about 20 mV below the flat point at ss_hot, where
 the gain expanded 0.7 dB and the cascode source node's pole sat lowest.
 
-The transistor reference replaced it (pa_bias above). Between resistors high and low at one
-process and temperature it agrees within 0.1 uA, and it is about 9% lower at ss_hot than at
-ss_cold, where the first reference was 17% lower, so relative to the first cut the input current
-rises with temperature by the amount that linearity asked for at ss_hot.
+The transistor reference replaced it (pa_bias above). Between resistors high and low at one process
+and temperature it agrees within 0.1 uA (startup bench, Corner crossings), and it is about 9% lower
+at ss_hot than at ss_cold, where the first reference was 17% lower, so relative to the first cut the
+input current rises with temperature by the amount that linearity asked for at ss_hot.
 
 Load line of the first cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -299,9 +302,9 @@ This section was written on the schematic, before the core was drawn.
 
 With vcas at 1.60 V at ss_hot the existing units carry 56 mA peak a side at the drive step nearest
 OP1dB and 70 mA at full drive (tone bench with the cascode current saved, a scratch copy). The
-design target of 45 to 55 mA was therefore reached without wider devices, and the cascode drain capacitance
-and the coil loss stayed as they were. The same scratch bench swept the output series capacitors
-and the drain coils at ss_hot (vbias 0.79 V, vcas 1.65 V):
+design target of 45 to 55 mA was therefore reached without wider devices, and the cascode drain
+capacitance and the coil loss stayed as they were. The same scratch bench swept the output series
+capacitors and the drain coils at ss_hot (vbias 0.79 V, vcas 1.65 V):
 
 .. list-table::
    :header-rows: 1
@@ -343,19 +346,21 @@ and the drain coils at ss_hot (vbias 0.79 V, vcas 1.65 V):
      - 32.1%
      - 18.2 dBm
 
-A lower load line buys OP1dB with gain, and the drain coil is near its best. We kept the first
-cut's 32 um series MIMs and 2.42 nH coils, which balance the gain row at ss_hot against OP1dB.
-After the core was drawn, its drain wiring detuned that choice, and the output network was retuned
-for linearity to 2.2 nH coils and 28 um MIMs, a 184 ohm load line (Linearity analysis, section The output network).
+A lower load line buys OP1dB with gain, and the drain coil is near its best. We kept the first cut's
+32 um series MIMs and 2.42 nH coils, which balance the gain row at ss_hot against OP1dB. After the
+core was drawn, its drain wiring detuned that choice, and the output network was retuned for
+linearity to 2.2 nH coils and 28 um MIMs, a 184 ohm load line (Linearity analysis, section The
+output network).
 
 Gate compensation trials
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure in this section is from the extracted core with the schematics of the other blocks,
-on the first reference and the first output network (scratch runs of commit c9887aa with the
-compensation added). The C-V figures come from a quasi-static sweep of the kit models, per side, with the input
-devices' drains at 0.5 V. Large-signal capacitance is the fundamental charge over the swing
-amplitude, taken from 0.037 V (the first tone step) to 0.37 V (the step nearest 14 dBm output).
+Every figure in this section is from the extracted core with the schematics of the other blocks, on
+the first reference and the first output network (scratch runs of commit c9887aa with the
+compensation added). The C-V figures come from a quasi-static sweep of the kit models, per side,
+with the input devices' drains at 0.5 V. Large-signal capacitance is the fundamental charge over the
+swing amplitude, taken from 0.037 V (the first tone step) to 0.37 V (the step nearest 14 dBm
+output).
 
 .. list-table::
    :header-rows: 1

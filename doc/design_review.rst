@@ -1,17 +1,16 @@
 Design review
 =============
 
-R1 to R12 came from a review of the design before any circuit was drawn, which worked concrete
-cases through it by hand, at the worst corner and with real loads, and simulated nothing. R13 to
-R18 came from a review of the first cut at typical, read as netlists and waveforms with the tone
-bench also run over 16 mismatch samples and with steps four times longer. R19 to R22 came from a
-review of the revised design, worked by hand and checked against the netlists and the RTL. R23 to R27 came from a
-review of the signed-off core, whose only open row was EVM, read as node-by-node tone waveforms
-and model sweeps, and R28 to R32 from a review of that revision checked against the netlists.
-Each finding below keeps its
-failing case, its severity, the fix taken into the design and the test or run that covers it now.
-A run named here is a ``signoff`` bench at the corner given. Where the cover is not built yet, the
-row says so and the part stands in ``signoff/pending``.
+R1 to R12 came from a review of the design before any circuit was drawn, which worked concrete cases
+through it by hand, at the worst corner and with real loads, and simulated nothing. R13 to R18 came
+from a review of the first cut at typical, read as netlists and waveforms with the tone bench also
+run over 16 mismatch samples and with steps four times longer. R19 to R22 came from a review of the
+revised design, worked by hand and checked against the netlists and the RTL. R23 to R27 came from a
+review of the signed-off core, whose only open row was EVM, read as node-by-node tone waveforms and
+model sweeps, and R28 to R32 from a review of that revision checked against the netlists. Each
+finding below keeps its failing case, its severity, the fix taken into the design and the test or
+run that covers it now. A run named here is a ``signoff`` bench at the corner given. Where the cover
+is not built yet, the row says so and the part stands in ``signoff/pending``.
 
 Findings
 --------

@@ -212,11 +212,11 @@ run. The bench time is wall time with other benches running beside it.
 The largest op1db_err_db (0.18 dB at ss_cold) is mostly the linear reading of the transistors' 2 dB
 check points, because the held tone at the same drive agrees within 0.01 dB.
 
-EVM meets the specification's 2.51% at every corner, 1.91% at ss_hot. AM-PM had set it on the
-first core (2.59% at tt and 5.32% at ss_hot on commit ef1aa79), and the cuts that brought it down
-are in Design failures (section EVM missed from the cascodes' AM-PM) and the design notes. The mask stretch row is met at every
-corner, by 3.9 dB at the least. The EVM-limited output power stays under the 8 dBm design target at ss_hot
-(5.9 dBm) and ff_hot (7.8 dBm).
+EVM meets the specification's 2.51% at every corner, 1.91% at ss_hot. AM-PM had set it on the first
+core (2.59% at tt and 5.32% at ss_hot on commit ef1aa79), and the cuts that brought it down are in
+Design failures (section EVM missed from the cascodes' AM-PM) and the design notes. The mask stretch
+row is met at every corner, by 3.9 dB at the least. The EVM-limited output power stays under the
+8 dBm design target at ss_hot (5.9 dBm) and ff_hot (7.8 dBm).
 
 The planted fault
 -----------------
