@@ -27,7 +27,7 @@ build/rtl/pa_seq_cosim.vvp: rtl/pa_seq.sv benches/pa_seq_cosim.sv
 # Compiled on every run, so a patched copy of rtl/pa_seq.sv is never judged by
 # an older build. A run fails unless vvp ends cleanly and prints its figure.
 SEQ_SEED ?= 4513
-SEQ_SIM = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v rtl/pa_seq.sv
+SEQ_SIM = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -Itests/seq $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v rtl/pa_seq.sv
 
 seq-bench:
 	mkdir -p build/rtl
@@ -91,7 +91,8 @@ test:
 
 # DATASHEET
 # From the run folder of a whole `signoff run signoff/pa.toml`; RUN_NAME is
-# printed under each plot and above the figures table.
+# printed under each plot and above the figures tables of the datasheet and
+# the README.
 RUN ?= build/signoff/pa/spec
 RUN_NAME ?= the sign-off run in $(RUN)
 
@@ -99,7 +100,8 @@ plots:
 	$(PYTHON) -m pa.plots --spec $(RUN) --source "$(RUN_NAME)" --out doc
 
 datasheet:
-	$(PYTHON) -m pa.datasheet --values $(RUN)/values.csv --run "$(RUN_NAME)" --doc doc/datasheet.rst
+	$(PYTHON) -m pa.datasheet --values $(RUN)/values.csv --run "$(RUN_NAME)" --doc doc/datasheet.rst \
+	  --readme README.md
 
 signoff: rtl extract routed
 	for config in signoff/*.toml; do \

@@ -61,8 +61,8 @@ ff_hot      ff      3.6 V   1.95 V 85 C, low
 =========== ======= ======= ====== =================
 
 The stability bench also runs each corner at -40 C and 85 C. The crossings of the supply,
-temperature and passive ranges outside these four corners are in doc/crossings.rst, where every
-row is met.
+temperature and passive ranges outside these four corners are in the Corner crossings note, where
+every row is met.
 
 Wake-up and power-down
 ----------------------
@@ -82,7 +82,8 @@ Plots
 
 The high-mode AM-AM and AM-PM at each corner. No corner expands before it compresses. Up to 14 dBm
 output the phase moves by at most 0.7 degrees at tt, ss_cold and ff_hot and by 5.3 degrees at
-ss_hot, where the cascode source node's pole moves most with the class-AB current.
+ss_hot, where the cascode source node's pole moves most with the class-AB current (tone bench,
+sign-off run of commit 098805c).
 
 .. image:: pae_modes.png
 
@@ -93,9 +94,10 @@ The wake-up from power-down in high mode, then the steps to medium and low mode,
 
 .. image:: evm.png
 
-EVM from the model at each corner against average output power. At 3 dBm it is 1.2% at tt and
-1.9% at ss_hot, the worst corner, against the specification's 2.51%. The output power at which EVM
-reaches 2.51% is the row evm_limited_power in the figures table.
+EVM from the model at each corner against average output power. At 3 dBm it is 1.2% at tt and 1.9%
+at ss_hot, the worst corner (model bench, sign-off run of commit 098805c), against the
+specification's 2.51%. The output power at which EVM reaches 2.51% is the row evm_limited_power in
+the figures table.
 
 .. image:: spectrum.png
 
@@ -103,7 +105,90 @@ The model's output spectrum at 12 dBm average output against the mask, at tt and
 
 .. image:: pa_core_layout.png
 
-The drawn core (doc/layout.rst).
+The drawn core (Layout of pa_core).
+
+Figures without a row
+---------------------
+
+These figures are printed by the benches but judged by no row. They are from the same sign-off
+run as the figures table below (commit 098805c), on the extracted core with the other blocks from
+their schematics, except the model's, which come from its fit at each corner. The worst corner is
+taken over tt, ss_cold, ss_hot and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - tt
+     - worst corner
+   * - medium and low-mode gain
+     - ac
+     - 9.87 dB, 0.37 dB
+     -
+   * - input match S11
+     - ac
+     - -28.9 dB
+     - -24.4 dB (ss_cold)
+   * - Psat, high mode
+     - tone
+     - 18.57 dBm
+     - 17.68 dBm (ss_hot)
+   * - AM-PM from -20 dBm available to 14 dBm output
+     - tone
+     - +0.68 degrees
+     - +5.31 degrees (ss_hot)
+   * - its split: gate, cascode source node, output
+     - tone
+     - -0.78, -1.05, +2.51 degrees
+     - -1.20, +2.21, +4.30 degrees (ss_hot)
+   * - least input-device Vds at OP1dB
+     - tone
+     - 0.41 V
+     - 0.35 V (ss_cold)
+   * - vbias replica current
+     - startup
+     - 354 uA
+     - 305 uA (ss_hot) to 376 uA (ff_hot)
+   * - vcas within 1% after cas_en
+     - startup
+     - 5.5 ns
+     - 11.2 ns (ss_cold)
+   * - vcas droop, every unit switching on
+     - startup
+     - 6 mV
+     - 83 mV (ss_cold)
+   * - ACPR at 12 dBm, from the model
+     - model
+     - -29.3 dBc
+     - -28.7 dBc (ss_hot)
+   * - largest swept-point deviation of the model from the transistors, against the bench's own
+       0.2 dB and 2 degrees
+     - model
+     - 0.011 dB, 0.35 degrees
+     - 0.51 degrees (ss_cold)
+
+Sign-off
+--------
+
+The figures table below is from the ``signoff run signoff/pa.toml`` of ``.ci/run`` on commit
+098805c, in a clean clone beside a copy of the lock with an empty HOME. Its report is
+build/signoff/pa/report.json, and its decks and logs are under build/signoff/pa/spec/BENCH/CORNER.
+signoff's own table says "on the schematic" for these rows, because the blocks other than pa_core
+have no layout. Every locked row and every project row is met, the four planted faults of that
+commit are caught (the logic faults mode_filter_two_samples and cas_left_high by the seq_bench
+row), and the run ends SIGNOFF PASS. The stretch rows pae_medium and evm_limited_power are printed
+unmet, and ``signoff/pending`` keeps them with the design targets that are still missed.
+
+The same run of ``signoff run signoff/pa_core.toml`` ends SIGNOFF PASS: no DRC violation in the
+kit's KLayout deck or Magic's full rules, LVS matching 77 devices and 11 ports, 2.94 pF of
+extracted wiring, the row half_balance at every corner, and the planted layout fault caught by
+LVS. The core is 417 um by 96 um (39,918 um2).
+
+Commit f496826 adds a fifth fault (feed_coil_decimal) and changes no circuit. Its ``.ci/run`` with
+an empty HOME gave the same values.csv in a clean clone beside a copy of the lock, caught all five
+faults and ended SIGNOFF PASS for both configurations. So did a clean clone with nothing beside it,
+where the lock check is not applicable.
 
 .. Everything below is generated by pa/datasheet.py.
 

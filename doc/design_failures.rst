@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed in simulation on the way to the first cut, its cause and the fix.
-Every figure here is from the schematic, from a run of ``signoff sim signoff/pa.toml BENCH --corner
-tt`` of the bench that the note names, on the design as it stood at that step.
+Each note gives what failed in simulation on the way to the present design, its cause and the fix.
+Unless a note says otherwise, every figure here is from the schematic, from a run of ``signoff sim
+signoff/pa.toml BENCH --corner tt`` of the bench that the note names, on the design as it stood at
+that step.
 
 Input device out of Vds at full drive
 -------------------------------------
@@ -13,6 +14,12 @@ OP1dB was 10.3 dBm (tone bench). The cascode ran at a high overdrive at the 30 m
 device left saturation first. The cascodes were doubled to 400 um (40 fingers of 10 um) and the drain
 coil retuned from 3.2 nH to 2.6 nH for the larger drain capacitance. The least input Vds at the OP1dB
 step is now above 0.27 V.
+
+The cascode's device comment then gave the first-cut gm/ID sizing, 354 um for a 4.3 mA peak at
+0.3 V overdrive rounded to 40 fingers of 10 um, and the input device's gave the sizing's vbias of
+0.82 V. ``python3 -m pa.sizing --tables build/gmid`` on today's tables gives 348 um and 0.8205 V
+for a single device at 20 uA/um, while the amplifier's own vbias at tt is 0.811 V (tone bench
+operating point, extracted core, commit 8542206), and the comments now give those.
 
 Input match stopped short of the gates
 --------------------------------------
@@ -269,7 +276,7 @@ the extra current and ss_cold does not, so a bias current that rises with temper
 attempt.
 
 Mended by three cuts together (scratch runs of ``signoff sim`` on the extracted core, then the
-sign-off run that the README names). Thin pfet capacitors on the gates (pa_gate_comp) turned the
+sign-off run of commit 098805c). Thin pfet capacitors on the gates (pa_gate_comp) turned the
 gate's share from +2.0 to about -1.2 degrees. The output network, which the drawn drain's wiring
 had detuned, was retuned to 2.2 nH and a 184 ohm load line, which cut 2.2 to 2.8 degrees. The
 transistor reference feeds the replica 335 uA at ss_cold and 305 uA at ss_hot (startup bench),

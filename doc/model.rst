@@ -56,9 +56,11 @@ $SIGNOFF_NETLIST.
      - -19 to +9 dBm in 2 dB steps, 20 periods each, then 100 periods held at the model's IP1dB
      - the last 10 periods of each step, and the last two 10-period windows of the held tone
 
-Amplitude and phase are fitted by least squares to the simulator's own time points, with DC and
-the harmonics up to the fifth. Resampling the 25 ps steps linearly, as pa/rf.py does, reads a
-2.45 GHz carrier 0.11 dB low.
+Amplitude and phase are fitted by least squares to the simulator's own time points over the
+window's whole periods, with DC and the harmonics up to the eighth, or fewer where the coarsest time
+step cannot resolve them. Each point is weighted by its share of the window, and the point on the
+window's end belongs to the next step. The tone and wake benches use the same fit. Resampling the
+25 ps steps linearly would read a 2.45 GHz carrier 0.11 dB low.
 
 The check run never lands on a fitted point. The bench exits non-zero when the model's gain or
 phase at any of its swept points departs from the transistors by more than 0.2 dB or 2 degrees.
@@ -210,11 +212,11 @@ run. The bench time is wall time with other benches running beside it.
 The largest op1db_err_db (0.18 dB at ss_cold) is mostly the linear reading of the transistors' 2 dB
 check points, because the held tone at the same drive agrees within 0.01 dB.
 
-EVM meets the specification's 2.51% at every corner, 1.91% at ss_hot. AM-PM had set it on the
-first core (2.59% at tt and 5.32% at ss_hot on commit ef1aa79), and the cuts that brought it down
-are in doc/design_failures.rst and doc/design_notes.rst. The mask stretch row is met at every
-corner, by 3.9 dB at the least. The EVM-limited output power stays under the plan's 8 dBm at ss_hot
-(5.9 dBm) and ff_hot (7.8 dBm).
+EVM meets the specification's 2.51% at every corner, 1.91% at ss_hot. AM-PM had set it on the first
+core (2.59% at tt and 5.32% at ss_hot on commit ef1aa79), and the cuts that brought it down are in
+Design failures (section EVM missed from the cascodes' AM-PM) and the design notes. The mask stretch
+row is met at every corner, by 3.9 dB at the least. The EVM-limited output power stays under the
+8 dBm design target at ss_hot (5.9 dBm) and ff_hot (7.8 dBm).
 
 The planted fault
 -----------------
@@ -254,8 +256,18 @@ drain current's change with drive, and with it the memory that the fault plants.
 stands in ``signoff/pending`` (feed_coil_unit_margin). A second fault, feed_coil_decimal, drops the
 same coils' decimal point (22n for 2.2n), and its row is evm. In the ``.ci/run`` of commit f496826
 the patched copy gave 2.84% at tt, 2.45% at ss_cold, 4.01% at ss_hot and 3.31% at ff_hot, and the
-fault was caught. On commit ef1aa79, with the first network
-(2.42u for 2.42n) and ``signoff run signoff/pa.toml --only faults -j 3``, the patched copy gave:
+fault was caught.
+
+Both faults were run again when the model bench took the tone bench's fit of the fundamental
+(commit 8fa36a4), with ``signoff sim signoff/pa.toml model --corner C -j 1`` on a patched copy at
+each corner. feed_coil_unit gave gcomp_err_db of 0.5060, 0.3287, 0.4363 and 0.2385 dB at tt,
+ss_cold, ss_hot and ff_hot, so it is still caught at tt alone, and feed_coil_decimal gave EVM of
+2.837, 2.456, 4.010 and 3.311%, still past the row at tt, ss_hot and ff_hot. The same runs on
+commit 8542206, with the model bench's own fit, gave 0.5064, 0.3285, 0.4360 and 0.2380 dB and
+2.836, 2.455, 4.007 and 3.308%.
+
+On commit ef1aa79, with the first network (2.42u for 2.42n) and ``signoff run signoff/pa.toml
+--only faults -j 3``, the patched copy gave:
 
 .. list-table::
    :header-rows: 1
