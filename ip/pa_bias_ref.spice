@@ -66,21 +66,27 @@ XMA5 tmid tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=
 
 * cascodes and mirror
 * The nfet_01v8 drains must stay under 1.95 V, so XMK2 cascodes XMA2 from
-* kgate, one 5 V Vgs above agate. XMK3 lifts the XMQ3 drain by a similar Vgs,
-* so the three mirror branches see nearly equal Vds at every supply.
-* XMQ3 against XMQ1 trims the level and the temperature slope together, and
-* XMP4 against XMO3 the level alone.
-XMK1 kgate kgate agate vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMK2 qdrn kgate adrn vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMK3 tlift tlift tgate vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMQ1 qdrn qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ long and in strong inversion, for matching
-XMQ2 kgate qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=32 L=8 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86 $ 4 XMQ1
-XMQ3 tlift qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=7 L=8 nf=7 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ 7 of 8 fingers
+* kgate, one 5 V Vgs above agate, at XMK1's current density. The mirror works
+* under the cascodes XMQ6 to XMQ8, whose common gate qcas sits one native Vgs
+* under qgate, so all three mirror drains sit at one level that follows VDDPA
+* and the ratios hold at every supply. XMQ3 against XMQ1 trims the level and
+* the temperature slope together, and XMP4 against XMO3 the level alone.
+XMK1 kgate kgate agate vss sky130_fd_pr__nfet_g5v0d10v5 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 $ wide, so kgate rises little over agate in the start-up surge
+XMK2 qdrn kgate adrn vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ a quarter of XMK1 at a quarter of its current
+XMQ1 q1src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=26 L=8 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06 $ long for matching, 2 um fingers for headroom at 3.0 V
+XMQ2 q2src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=104 L=8 nf=52 ad=15.08 as=15.66 pd=119.08 ps=123.66 $ 4 XMQ1
+XMQ3 q3src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=22 L=8 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 11 of 13 fingers
+XMQ6 qdrn qcas q1src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=26 L=1 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06 $ a 2/1 um finger for each mirror finger
+XMQ7 kgate qcas q2src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=104 L=1 nf=52 ad=15.08 as=15.66 pd=119.08 ps=123.66
+XMQ8 tgate qcas q3src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=22 L=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
 
-* The mirror gates load qgate with about 0.5 pF. A native follower drives
-* them from qdrn, so the slow node of the loop is XCD and not the gates.
+* follower and cascode gate
+* A native follower drives the mirror gates from qdrn, so the slow node of the
+* loop is XCD and not the gates. Its current passes the native diode XMH4,
+* which sets qcas.
 XMH1 vddpa qdrn qgate vss sky130_fd_pr__nfet_05v0_nvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMH2 qgate kgate hmid vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMH4 qgate qgate qcas vss sky130_fd_pr__nfet_05v0_nvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as XMH1
+XMH2 qcas kgate hmid vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMH3 hmid tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ twice the XMA4 current
 XCD qdrn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ sets the follower loop's crossover
 
@@ -93,14 +99,17 @@ XMQ5 qdrn ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as
 * start-up
 * tsense stays high until XMS8 sees the pair conduct, and only XMS9 conducts
 * once started. XMS11 holds qdrn down meanwhile, because the follower would
-* otherwise lift qgate back to its clamp. The kick must end as soon as the
-* pair conducts: held until agate is up, it drives the other branches 20 to
-* 40% over their final current, and the loop pulls them back slowly.
+* otherwise lift qgate back to its clamp, and XMS12 takes qcas down with qgate.
+* The sense device's drain smid must stay ground-referenced, so XMS7 is a
+* native device on agate and smid stays under agate. XMS8 is small because the
+* model pumps a floating drain with channel charge as agate rises, by 1.6 V
+* with 16 fingers of 2/2 um.
 XMS5 qgate tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS11 qdrn tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS12 qcas tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS6 tstart ben vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS7 tsense kgate smid vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS8 smid agate vss vss sky130_fd_pr__nfet_01v8 W=32 L=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ releases at a few % of the pair current
+XMS7 tsense agate smid vss sky130_fd_pr__nfet_05v0_nvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, so tsense falls soon after XMS8 conducts
+XMS8 smid agate vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ low threshold so the kick ends early, 4 um2 of gate so the pump stays small
 XMS9 tsense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VBIAS REPLICA
