@@ -58,11 +58,11 @@ XMS4 sense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.12
 * stack XMA4 and XMA5. The current is then a multiple of the nfet's specific
 * current. Every nfet_01v8 in the loop is made of 2/2 um fingers so that the
 * ratios hold at every corner.
-XMA1 agate agate vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5 $ fed 4 times the XMA2 current, so agate is quick
-XMA2 adrn agate asrc vss sky130_fd_pr__nfet_01v8 W=192 L=2 nf=96 ad=27.84 as=28.42 pd=219.84 ps=224.42 $ its gate charge sets the start-up, 390 ns at ss_hot with 512 um
-XMA3 asrc tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMA4 tgate tgate tmid vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ with XMA5, half of XMA3
-XMA5 tmid tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMA1 agate agate vss vss sky130_fd_pr__nfet_01v8 W=1152 L=2 nf=576 ad=167.04 as=167.62 pd=1319.04 ps=1323.62 $ fed 4 times the XMA2 current, so agate is quick
+XMA2 adrn agate asrc vss sky130_fd_pr__nfet_01v8 W=2304 L=2 nf=1152 ad=334.08 as=334.66 pd=2638.08 ps=2642.66 $ its gate charge sets the start-up, 390 ns at ss_hot with 512 um
+XMA3 asrc tgate vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5
+XMA4 tgate tgate tmid vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5 $ with XMA5, half of XMA3
+XMA5 tmid tgate vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5
 
 * cascodes and mirror
 * The nfet_01v8 drains must stay under 1.95 V, so XMK2 cascodes XMA2 from
@@ -71,24 +71,24 @@ XMA5 tmid tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=
 * under qgate, so all three mirror drains sit at one level that follows VDDPA
 * and the ratios hold at every supply. XMQ3 against XMQ1 trims the level and
 * the temperature slope together, and XMP4 against XMO3 the level alone.
-XMK1 kgate kgate agate vss sky130_fd_pr__nfet_g5v0d10v5 W=128 L=1 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 $ wide, so kgate rises little over agate in the start-up surge
-XMK2 qdrn kgate adrn vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ a quarter of XMK1 at a quarter of its current
-XMQ1 q1src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=26 L=8 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06 $ long for matching, 2 um fingers for headroom at 3.0 V
-XMQ2 q2src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=104 L=8 nf=52 ad=15.08 as=15.66 pd=119.08 ps=123.66 $ 4 XMQ1
-XMQ3 q3src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=22 L=8 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ 11 of 13 fingers
-XMQ6 qdrn qcas q1src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=26 L=1 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06 $ a 2/1 um finger for each mirror finger
-XMQ7 kgate qcas q2src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=104 L=1 nf=52 ad=15.08 as=15.66 pd=119.08 ps=123.66
-XMQ8 tgate qcas q3src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=22 L=1 nf=11 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XMK1 kgate kgate agate vss sky130_fd_pr__nfet_g5v0d10v5 W=1536 L=1 nf=384 ad=222.72 as=223.88 pd=1647.36 ps=1655.94 $ wide, so kgate rises little over agate in the start-up surge
+XMK2 qdrn kgate adrn vss sky130_fd_pr__nfet_g5v0d10v5 W=384 L=1 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42 $ a quarter of XMK1 at a quarter of its current
+XMQ1 q1src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=312 L=8 nf=156 ad=45.24 as=45.82 pd=357.24 ps=361.82 $ long for matching, 2 um fingers for headroom at 3.0 V
+XMQ2 q2src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1248 L=8 nf=624 ad=180.96 as=181.54 pd=1428.96 ps=1433.54 $ 4 XMQ1
+XMQ3 q3src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=264 L=8 nf=132 ad=38.28 as=38.86 pd=302.28 ps=306.86 $ 11 of 13 fingers
+XMQ6 qdrn qcas q1src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=312 L=1 nf=156 ad=45.24 as=45.82 pd=357.24 ps=361.82 $ a 2/1 um finger for each mirror finger
+XMQ7 kgate qcas q2src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1248 L=1 nf=624 ad=180.96 as=181.54 pd=1428.96 ps=1433.54
+XMQ8 tgate qcas q3src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=264 L=1 nf=132 ad=38.28 as=38.86 pd=302.28 ps=306.86
 
 * follower and cascode gate
 * A native follower drives the mirror gates from qdrn, so the slow node of the
 * loop is XCD and not the gates. Its current passes the native diode XMH4,
 * which sets qcas.
-XMH1 vddpa qdrn qgate vss sky130_fd_pr__nfet_05v0_nvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMH4 qgate qgate qcas vss sky130_fd_pr__nfet_05v0_nvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ as XMH1
-XMH2 qcas kgate hmid vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMH3 hmid tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ twice the XMA4 current
-XCD qdrn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ sets the follower loop's crossover
+XMH1 vddpa qdrn qgate vss sky130_fd_pr__nfet_05v0_nvt W=192 L=1 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+XMH4 qgate qgate qcas vss sky130_fd_pr__nfet_05v0_nvt W=192 L=1 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 $ as XMH1
+XMH2 qcas kgate hmid vss sky130_fd_pr__nfet_g5v0d10v5 W=96 L=1 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+XMH3 hmid tgate vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5 $ twice the XMA4 current
+XCD qdrn vss sky130_fd_pr__cap_mim_m3_1 w=34.63 l=34.63 $ sets the follower loop's crossover
 
 * reference off
 XMA6 agate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -104,10 +104,10 @@ XMQ5 qdrn ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as
 * native device on agate and smid stays under agate. XMS8 is small because the
 * model pumps a floating drain with channel charge as agate rises, by 1.6 V
 * with 16 fingers of 2/2 um.
-XMS5 qgate tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS11 qdrn tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS12 qcas tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS6 tstart ben vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS5 qgate tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=1 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XMS11 qdrn tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=1 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XMS12 qcas tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=1 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XMS6 tstart ben vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 XMS7 tsense agate smid vss sky130_fd_pr__nfet_05v0_nvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, so tsense falls soon after XMS8 conducts
 XMS8 smid agate vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ low threshold so the kick ends early, 4 um2 of gate so the pump stays small
 XMS9 tsense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -118,11 +118,11 @@ XMS9 tsense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1
 * Three of the unit's 6 um fingers under a cascode whose gate is rcas, the
 * vcas copy of the replica stack, so the replica's drain sits near the
 * unit's midp and vbias is defined from bias_en on, while vcas is still 0 V.
-XMO1 odrn tgate vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ twice the XMA4 current
-XMO2 ogate kgate odrn vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO3 ogate ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ L=4 keeps the replica's mismatch near the first cut's
+XMO1 odrn tgate vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ twice the XMA4 current
+XMO2 ogate kgate odrn vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMO3 ogate ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=64 L=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ L=4 keeps the replica's mismatch near the first cut's
 XMO4 ogate ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP4 vbias ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=76 L=4 nf=19 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ scale, 19 fingers against XMO3's 2
+XMP4 vbias ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=76 L=4 nf=19 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ scale, 19 fingers against XMO3's 16
 XMC1 vbias rcas rmid vss sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ the unit's cascode density
 XMR1 rmid vbias vss vss sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 18 um keeps its own mismatch under 0.6 dB of OP1dB sigma
 XMN4 vbias benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
