@@ -42,15 +42,15 @@ Rln_slow rfoutn_slow 0 50
 .control
 save v(bias_en) v(cas_en) v(cell_en) v(xdut.vcas) v(bias_en_slow) v(cas_en_slow) v(xslow.vcas)
 save @m.xdut.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xslow.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xdut.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[id] @m.xslow.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xbias.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xslow.xbias.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 0.2n 12.5u 0 2n
 
 * Reference current is the drain current of XMN2, the branch through the
-* resistor, and the replica current that of XMR1.
+* resistor, and the replica current that of its cascode XMC1.
 let iref = @m.xdut.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
 let iref_slow = @m.xslow.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
-let ireplica = @m.xdut.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[id]
-let ireplica_slow = @m.xslow.xbias.xref.xmr1.msky130_fd_pr__nfet_01v8[id]
+let ireplica = @m.xdut.xbias.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ireplica_slow = @m.xslow.xbias.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id]
 let vcas = v(xdut.vcas)
 let vcas_slow = v(xslow.vcas)
 write startup.raw bias_en cas_en cell_en vcas iref ireplica bias_en_slow cas_en_slow vcas_slow iref_slow ireplica_slow

@@ -122,9 +122,10 @@ XMO1 odrn tgate vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=32 ad=9.28 as=9.86 p
 XMO2 ogate kgate odrn vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMO3 ogate ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=64 L=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ L=4 keeps the replica's mismatch near the first cut's
 XMO4 ogate ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP4 vbias ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=76 L=4 nf=19 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ scale, 19 fingers against XMO3's 16
+XMP4 vbias ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=96 L=4 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 $ scale, 24 fingers against XMO3's 16
 XMC1 vbias rcas rmid vss sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ the unit's cascode density
-XMR1 rmid vbias vss vss sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 18 um keeps its own mismatch under 0.6 dB of OP1dB sigma
+XMR1 rmid vbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ two of the unit's 6 um fingers
+XMR4 rmid vbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ process slope
 XMN4 vbias benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCAS REPLICA STACK
