@@ -47,7 +47,7 @@ every corner, the figures that have no row, the pins, the modes and the wake-up 
 |---|---|---|
 | pa_unit | ip/pa_unit.spice | nfet_01v8 pseudo-differential pair under two 5 V cascodes with a shared, MIM-bypassed gate |
 | pa_enable | ip/pa_enable.spice | 1.8 V to VDDPA level shifter and the switch pair that ties a cell's cascode gate to vcas or vss |
-| pa_bias | ip/pa_bias.spice | a transistor reference for the cascoded vbias replica and a threshold reference for the vcas replica stack, both on bias_en (pa_bias_ref), the vcas follower (pa_vcas_follower) with its sense and force apart, and the vcomp generator (pa_comp_bias) |
+| pa_bias | ip/pa_bias.spice, ip/pa_bias_ref.spice, ip/pa_vcas_follower.spice, ip/pa_comp_bias.spice | the wrapper, the transistor reference with its vbias replica and the threshold reference with its vcas replica stack (pa_bias_ref), the vcas follower with its sense and force apart (pa_vcas_follower), and the vcomp generator (pa_comp_bias) |
 | pa_core | ip/pa_core.spice, layout/pa_core.py | seven pa_unit instances in the order 4 2 4 1 4 2 4 and three pa_enable drivers; drawn with gdstk |
 | pa_match_in | ip/pa_match_in.spice | input pi-network to the gates and the vbias feed |
 | pa_gate_comp | ip/pa_gate_comp.spice | thin pfet capacitors on the gates, biased from vcomp, that hold the gate network's phase against drive |
@@ -74,7 +74,7 @@ inductor model, and they stay outside the drawn core.
 | `make png` | renders doc/pa_core_layout.png from the GDS with KLayout |
 | `make extract` | Magic's extraction of pa_core through `signoff extract`, with parallel fingers merged (build/extracted), which signoff/pa.toml simulates |
 | `signoff sim signoff/pa.toml model --corner tt` | fits the model at one corner, checks it against a second transistor run and prints EVM, mask margin and ACPR (under a minute on one thread) |
-| `make crossings` | each block's shortest bench and the model bench at the five corner crossings, outside CI, recorded in doc/crossings.rst (about 16 minutes on 8 cores) |
+| `make crossings` | each block's shortest bench, stress_wake and the model bench at the eight corner crossings, the replica current swept over VDDPA at every process and temperature, and the tone bench over 30 mismatch samples at ff_hot_low_vdd, outside CI, recorded in doc/crossings.rst |
 | `make plots datasheet RUN=... RUN_NAME=...` | redraws the datasheet's plots and its figures table (doc/datasheet.rst), and the main-results table of this README, from the run folder of a whole `signoff run signoff/pa.toml` |
 | `.ci/run` | installs what the checks use and runs `make check` with an empty HOME |
 
