@@ -4,45 +4,58 @@ Corner crossings
 troika_pa is signed off in CI at tt, ss_cold, ss_hot and ff_hot, and each of those corners ties
 the supply, the temperature and the passives to the process. Before the corners count as closed,
 the specification asks for each block's shortest bench to be run once at the crossings that its
-ranges allow (VDDPA 3.0 to 3.6 V, -40 to 85 C). We run five crossings:
+ranges allow (VDDPA 3.0 to 3.6 V, -40 to 85 C). We run eight crossings:
 
 - slow and cold with nominal resistors and capacitors (ss_cold_rc_typ), because ss_cold in CI has
   them high
-- fast and hot at the low supply (ff_hot_low_vdd)
+- fast and hot at the low supply (ff_hot_low_vdd), where OP1dB is least
+- fast and cold at the high supply with resistors and capacitors low (ff_cold_high_vdd), where the
+  reference's start-up once drove a thin device past its rating
+- typical at both ends of the supply (tt_low_vdd, tt_high_vdd)
 - passives against transistors, slow and cold with resistors and capacitors low (ss_cold_rc_low),
   fast and hot at 3.6 V with them high (ff_hot_rc_high), and slow and hot at 3.0 V with them low
-  (ss_hot_rc_low), where EVM was worst before the reference followed the transistors
+  (ss_hot_rc_low)
+
+Two more runs go with them. The startup bench sweeps VDDPA over 3.0, 3.3 and 3.6 V at tt, ss_cold,
+ss_hot, ff_hot and ff_cold_high_vdd, so the replica current's supply dependence is read at every
+process and temperature, and the tone bench runs over 30 fixed-seed mismatch samples at
+ff_hot_low_vdd, where the fast process and the low supply leave OP1dB the least margin. Rows that
+run at both ends of the temperature range (stress_sequence, stress_temperatures) do so at every
+crossing too.
 
 VDD18 follows the process as in the locked corners, 1.6 V when slow and 1.95 V when fast.
 
 Benches
 -------
 
-=================================== ======= ==========================================================
-block                               bench   what it shows
-=================================== ======= ==========================================================
-pa_bias reference and replicas      startup reference start-up, vcas settling, vcas droop when every
-                                            unit switches on
-pa_vcas_follower                    loop    phase margin with no cell, the 1x cell and every cell on
-pa_match_in, pa_match_out, pa_core  ac      mode gains and input match
-amplifier under drive               tone    OP1dB, PAE, Psat, least input-device Vds
-device ratings                      stress  least margin to a rating at full drive and in power-down
-pa_enable with pa_seq               wake    co-simulated wake-up, mode steps, split mode change
-behavioural model                   model   EVM at 3 dBm, mask margin, the model against the transistors
-=================================== ======= ==========================================================
+===================================  ===========  =========================================================================
+block                                bench        what it shows
+===================================  ===========  =========================================================================
+pa_bias reference and replicas       startup      reference start-up, vcas settling, vcas droop when every unit switches on
+pa_vcas_follower                     loop         phase margin with no cell, the 1x cell and every cell on
+pa_match_in, pa_match_out, pa_core   ac           mode gains and input match
+amplifier under drive                tone         OP1dB, PAE, Psat, least input-device Vds
+device ratings                       stress       least margin to a rating at full drive and in power-down
+device ratings through the sequence  stress_wake  least margin through a sequenced wake-up and power-down at full drive
+pa_enable with pa_seq                wake         co-simulated wake-up, mode steps, split mode change
+behavioural model                    model        EVM at 3 dBm, mask margin, the model against the transistors
+===================================  ===========  =========================================================================
 
 Running
 -------
 
 ``make crossings`` builds the co-simulated sequencer, runs ``signoff sim`` on
-crossings/pa_crossings.toml once for each crossing, and regenerates the results section of this
-note from build/crossings. That configuration includes signoff/pa.toml and adds only the crossing
-corners, because CI runs every configuration in signoff/. Three crossings run at once with one
-ngspice thread each.
+crossings/pa_crossings.toml once for each crossing and for the supply sweep and the mismatch run,
+and regenerates the results section of this note from build/crossings. That configuration includes
+signoff/pa.toml and adds only the crossing corners, because CI runs every configuration in
+signoff/. CROSSING_JOBS runs (three by default) go at once with one ngspice thread each.
 
 ``signoff sim`` exits with 1 when a row is missed or a bench fails. The target then fails too, but
 only after the note is written, so every result is kept. The limits are the specification's,
-except vcas_loop and mode_glitch, which are the project's own rows in signoff/pa.toml. Figures
+except the project's own rows in signoff/pa.toml (vcas_loop, ref_loop, mode_glitch,
+stress_sequence and stress_temperatures). The supply sweep is judged against the 3% design target
+for the replica current from 3.0 to 3.6 V, and the mismatch run against the specification's 13 dBm
+at every sample and the design target of 13.5 dBm for the mean less three sigma. Figures
 without a row are printed for reading.
 
 Findings
