@@ -81,14 +81,16 @@ XMQ7 kgate qcas q2src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1248 L=1 nf=624 ad=18
 XMQ8 tgate qcas q3src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=264 L=1 nf=132 ad=38.28 as=38.86 pd=302.28 ps=306.86
 
 * follower and cascode gate
-* A native follower drives the mirror gates from qdrn, so the slow node of the
-* loop is XCD and not the gates. Its current passes the native diode XMH4,
-* which sets qcas.
+* A native follower drives the mirror gates from qdrn, and its current passes
+* the native diode XMH4, which sets qcas. XCD sits across the follower. Below
+* the follower's bandwidth qgate carries its far plate, so qdrn integrates
+* quickly and the loop recovers from a disturbance sooner. Above it qgate is
+* held by the mirror gates and XCD sets the crossover as a capacitor to vss.
 XMH1 vddpa qdrn qgate vss sky130_fd_pr__nfet_05v0_nvt W=192 L=1 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
 XMH4 qgate qgate qcas vss sky130_fd_pr__nfet_05v0_nvt W=192 L=1 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 $ as XMH1
 XMH2 qcas kgate hmid vss sky130_fd_pr__nfet_g5v0d10v5 W=96 L=1 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 XMH3 hmid tgate vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5 $ twice the XMA4 current
-XCD qdrn vss sky130_fd_pr__cap_mim_m3_1 w=34.63 l=34.63 $ sets the follower loop's crossover
+XCD qdrn qgate sky130_fd_pr__cap_mim_m3_1 w=59.98 l=59.98 $ 7.2 pF, phase margin 64 to 76 degrees at the locked corners
 
 * reference off
 XMA6 agate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -98,16 +100,20 @@ XMQ5 qdrn ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as
 
 * start-up
 * tsense stays high until XMS8 sees the pair conduct, and only XMS9 conducts
-* once started. XMS11 holds qdrn down meanwhile, because the follower would
-* otherwise lift qgate back to its clamp, and XMS12 takes qcas down with qgate.
+* once started. Meanwhile XMS5 and XMS12 take qgate and qcas down, and XMS11
+* draws a bounded current from qdrn so that the follower cannot lift qgate
+* back to its clamp. XMS11 is narrow so that qdrn ends the kick near its
+* working level. Pulled to vss, qdrn has to recharge XCD after the release
+* while the follower is off and qgate keeps falling, and the mirror then
+* overshoots to several times its final current.
 * The sense device's drain smid must stay ground-referenced, so XMS7 is a
 * native device on agate and smid stays under agate. XMS8 is small because the
 * model pumps a floating drain with channel charge as agate rises, by 1.6 V
 * with 16 fingers of 2/2 um.
-XMS5 qgate tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=1 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XMS11 qdrn tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=1 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XMS12 qcas tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=1 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
-XMS6 tstart ben vss vss sky130_fd_pr__nfet_g5v0d10v5 W=12 L=0.5 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+XMS5 qgate tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=18 L=1 nf=18 ad=2.61 as=2.9 pd=23.22 ps=25.8 $ with 12 um the replica took up to 218 ns to settle
+XMS11 qdrn tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 4 um settled soonest of 3 to 6 um
+XMS12 qcas tsense tstart vss sky130_fd_pr__nfet_g5v0d10v5 W=18 L=1 nf=18 ad=2.61 as=2.9 pd=23.22 ps=25.8 $ as XMS5
+XMS6 tstart ben vss vss sky130_fd_pr__nfet_g5v0d10v5 W=18 L=0.5 nf=18 ad=2.61 as=2.9 pd=23.22 ps=25.8 $ as XMS5
 XMS7 tsense agate smid vss sky130_fd_pr__nfet_05v0_nvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, so tsense falls soon after XMS8 conducts
 XMS8 smid agate vss vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ low threshold so the kick ends early, 4 um2 of gate so the pump stays small
 XMS9 tsense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
