@@ -58,8 +58,12 @@ XMS4 sense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.12
 * stack XMA4 and XMA5. The current is then a multiple of the nfet's specific
 * current. Every nfet_01v8 in the loop is made of 2/2 um fingers so that the
 * ratios hold at every corner.
+* Every branch of the loop, with its mirror, cascodes, follower and kick, is
+* twelve times the width its current alone needs, at the same densities. The
+* replica's own sigma over 30 samples is then 0.8 to 1.3% at the locked
+* corners, where six times gave 1.1 to 1.9%.
 XMA1 agate agate vss vss sky130_fd_pr__nfet_01v8 W=1152 L=2 nf=576 ad=167.04 as=167.62 pd=1319.04 ps=1323.62 $ fed 4 times the XMA2 current, so agate is quick
-XMA2 adrn agate asrc vss sky130_fd_pr__nfet_01v8 W=2304 L=2 nf=1152 ad=334.08 as=334.66 pd=2638.08 ps=2642.66 $ its gate charge sets the start-up, 390 ns at ss_hot with 512 um
+XMA2 adrn agate asrc vss sky130_fd_pr__nfet_01v8 W=2304 L=2 nf=1152 ad=334.08 as=334.66 pd=2638.08 ps=2642.66 $ twice XMA1's width at a quarter of its current
 XMA3 asrc tgate vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5
 XMA4 tgate tgate tmid vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5 $ with XMA5, half of XMA3
 XMA5 tmid tgate vss vss sky130_fd_pr__nfet_01v8 W=96 L=2 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5
@@ -75,7 +79,7 @@ XMK1 kgate kgate agate vss sky130_fd_pr__nfet_g5v0d10v5 W=1536 L=1 nf=384 ad=222
 XMK2 qdrn kgate adrn vss sky130_fd_pr__nfet_g5v0d10v5 W=384 L=1 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42 $ a quarter of XMK1 at a quarter of its current
 XMQ1 q1src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=312 L=8 nf=156 ad=45.24 as=45.82 pd=357.24 ps=361.82 $ long for matching, 2 um fingers for headroom at 3.0 V
 XMQ2 q2src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1248 L=8 nf=624 ad=180.96 as=181.54 pd=1428.96 ps=1433.54 $ 4 XMQ1
-XMQ3 q3src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=264 L=8 nf=132 ad=38.28 as=38.86 pd=302.28 ps=306.86 $ 11 of 13 fingers
+XMQ3 q3src qsense vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=264 L=8 nf=132 ad=38.28 as=38.86 pd=302.28 ps=306.86 $ 11 of 13 fingers sets the level at ss
 XMQ6 qdrn qcas q1src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=312 L=1 nf=156 ad=45.24 as=45.82 pd=357.24 ps=361.82 $ a 2/1 um finger for each mirror finger
 XMQ7 kgate qcas q2src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1248 L=1 nf=624 ad=180.96 as=181.54 pd=1428.96 ps=1433.54
 XMQ8 tgate qcas q3src vddpa sky130_fd_pr__pfet_g5v0d10v5 W=264 L=1 nf=132 ad=38.28 as=38.86 pd=302.28 ps=306.86
@@ -121,17 +125,23 @@ XMS9 tsense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1
 * VBIAS REPLICA
 * XMO1 copies the diode stack into XMO3, so the large replica mirror never
 * loads the reference. XMP4's finger count against XMO3's sets the scale.
-* Three of the unit's 6 um fingers under a cascode whose gate is rcas, the
-* vcas copy of the replica stack, so the replica's drain sits near the
-* unit's midp and vbias is defined from bias_en on, while vcas is still 0 V.
+* The replica is two of the unit's 6 um fingers beside 6 um of
+* nfet_01v8_lvt, under a cascode whose gate is rcas, the vcas copy of the
+* replica stack, so the replica's drain sits near the unit's midp and vbias
+* is defined from bias_en on, while vcas is still 0 V.
+* The lvt part sets the process slope. Its threshold falls further than the
+* unit's from ss to ff, so at ff the replica reaches its current at a lower
+* vbias. At 85 C and 3.0 V the units draw 0.97 times their ss current at ff,
+* where an all-nfet_01v8 replica gave 1.17 times (core bench), so the fast
+* corners run at the lower density their OP1dB needs and ss keeps its own.
 XMO1 odrn tgate vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ twice the XMA4 current
 XMO2 ogate kgate odrn vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMO3 ogate ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=64 L=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ L=4 keeps the replica's mismatch near the first cut's
+XMO3 ogate ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=64 L=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ L=4 for matching
 XMO4 ogate ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4 vbias ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=96 L=4 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 $ scale, 24 fingers against XMO3's 16
 XMC1 vbias rcas rmid vss sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ the unit's cascode density
 XMR1 rmid vbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ two of the unit's 6 um fingers
-XMR4 rmid vbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ process slope
+XMR4 rmid vbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ half of XMR1, for the process slope
 XMN4 vbias benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCAS REPLICA STACK
