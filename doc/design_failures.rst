@@ -310,3 +310,80 @@ When pa_bias_ref brought its reference loops out at port pairs, ngate moved up i
 the stress_wake post failed on the missing vector v(xdut.xbias.ngate). The bench saves only the
 nodes of the rated devices, so its save list now names the moved node and the new reference's
 nfet_01v8 nodes.
+
+Start-up sense pumped past its rating
+-------------------------------------
+
+At ff, -40 C, 3.6 V with resistors low (the crossing ff_cold_high_vdd), the reference's start-up
+sense device XMS8 (nfet_01v8) saw 1.98 V from drain to source about 178 ns into a wake-up, a
+margin of -0.030 V (stress_wake bench, commit 8542206). XMS5 pulled qgate to vss, kgate undershot
+and was then slewed up by the mirror to about 2.2 V while agate was still low, and the sense node
+smid followed kgate through XMS7. smid also floats while agate rises, and the model pumps XMS8's
+channel charge into it: 16 fingers of 2/2 um lifted it by 1.6 V in scratch decks of pa_bias alone.
+XMS7's gate on vdd18 left smid resting at 1.56 V, pumped to 3.2 V at ff_hot_low_vdd, and a native
+XMS7 on agate with the old XMS8 still reached 1.57 V (scratch). XMS7 is now a native device on
+agate, so smid stays under agate, and XMS8 is a small nfet_01v8_lvt (8 um at L 0.5 um). The margin
+at ff_cold_high_vdd is now 0.38 V, and the worst device of the bench is a core input device.
+
+Mirror drains that followed VDDPA
+---------------------------------
+
+The replica current was 330.6, 354.5 and 363.1 uA at tt and 3.0, 3.3 and 3.6 V (startup bench,
+commit 8542206). The native follower held XMQ1's drain one Vgs under qgate, so it followed VDDPA,
+while XMQ2 and XMQ3 fed kgate and a diode above tgate at fixed levels. At 3.0 V XMQ3 also ran at
+the edge of triode (Vds 0.80 to 1.04 V against a Vdsat of 0.84 to 1.07 V). The mirror now works
+under three PMOS cascodes with one gate a native Vgs under qgate, so its drains sit at one level.
+That needed headroom: the mirror moved to 2/8 um fingers (Vsg 1.60 V at tt against 2.15 V) and XMK1
+to four times its width, which lowers kgate by 0.11 V at tt and 3.0 V (scratch operating points).
+The replica current now moves under 1% from 3.0 to 3.6 V at every process and temperature.
+
+Reference mismatch with an equal-Vds mirror
+-------------------------------------------
+
+With the chain six times wider at the same densities, the replica current's sigma over 30 samples
+(ref_loop bench) was 1.1% at tt and ss_cold on the old mirror but 1.41% at tt and 1.90% at ss_cold
+on the cascoded one. The old mirror's triode XMQ3 had degenerated the loop, and the equal-Vds
+mirror leaves every device's threshold 1.3 to 2 times as much leverage, most at ss_cold (XMA3
+-3.2%/mV, XMQ1 -2.6%/mV, from an operating-point sensitivity run). A 3% change of the XMQ3 ratio
+moved the current by 12%, and the sensitivity did not depend on that ratio. The loop is now twelve
+times the width its current needs, which gives 0.8 to 1.3% at the locked corners for about 3.5 mW
+more at tt.
+
+Overshoot of the enlarged reference at start-up
+-----------------------------------------------
+
+At twelve times the width the reference settled in 224 to 280 ns at the locked corners and up to
+295 ns at ss_hot_rc_low with various kick sizes (startup bench). Nothing flowed for 60 to 100 ns
+after bias_en, and the kick then pulled qgate below its final value until agate, about 59 pF of
+gate, reached the sense threshold, which left XMA2 at up to 2.3 times its final current. The loop
+then returned with a time constant of about 60 ns. Scratch decks showed that this tail belongs to
+the reference loop itself, not to the follower: a doubled to eight-fold follower and XCD at 0.7 to
+1 times its area left it at 162 to 171 ns for a 30 uA disturbance at ss_cold, and a halved XCD
+made the loop unstable. Moving XCD across the follower (qdrn to qgate, three times its area) cut
+that recovery to 108 ns and keeps 64 to 76 degrees of phase margin, and a narrow qdrn pull-down
+(XMS11, 4 um) ends the kick with qdrn near its working level, since qdrn held at vss has to
+recharge XCD after the release while qgate keeps falling. The reference now settles in 105 to 186
+ns at every corner, crossing, supply end and temperature end tried.
+
+Fast corners at too high a density
+----------------------------------
+
+On the linearity revision OP1dB was 14.22 dBm at ff_hot and 13.53 dBm at ff_hot_low_vdd, and over
+30 mismatch samples at ff_hot_low_vdd the mean less three sigma was 12.93 dBm (tone bench). A sweep
+of the replica scale at each corner (XMP4 from 12 to 20 fingers, scratch copies) showed that ff at
+85 C and 3.0 V needs at most about 295 uA for 14.5 dBm while ss_hot needs 294 to 309 uA for EVM and
+OP1dB together, so the fast corners had to run at about 0.83 of ss's density. The transistor
+reference's current follows the nfet's specific current and is higher at ff. A thin-nfet threshold
+table (scratch operating points at 1 uA and 42 uA) showed that the 01v8 nfet's threshold moves least
+of the kit's devices from ss to ff, and the lvt nfet's about 9 mV more at L 2 um and 60 mV more at
+the unit's density and length. One third of the replica's width is now nfet_01v8_lvt, so the units
+at ff draw 0.97 times their ss current at 85 C and 3.0 V, against 1.17 times before (core bench).
+An all-lvt replica gave the fast corners about 0.77 but cut tt below its EVM range.
+
+Replica fault no longer caught after the lvt split
+--------------------------------------------------
+
+The planted fault replica_width drew XMR1 with one 6 um finger in place of two. With the lvt part
+beside it the replica density rose only 1.5 times and the quiescent power at tt went to 64.0 mW,
+inside the 80 mW row (idle bench), so the fault was no longer caught. The planted slip is now
+XMP4's finger count typed as 84 for 24 (fault replica_scale), which gives 183 mW.
