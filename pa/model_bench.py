@@ -326,12 +326,10 @@ def deviations(model, drive, gain_db, phase_deg, swept):
 
     if swept < 2 or drive.size <= swept:
         raise MeasureError("the check needs a sweep and at least one window of the held tone")
-    transistor_op1db, _, _, _ = compression_point(drive[:swept], drive[:swept] + gain_db[:swept])
     worst_gain = int(np.argmax(np.abs(deviation_db[:swept])))
     worst_phase = int(np.argmax(np.abs(deviation_deg[:swept])))
     worst_held = swept + int(np.argmax(np.abs(deviation_db[swept:])))
-    return {
-        "transistor_op1db_dbm": float(transistor_op1db),
+    figures = {
         "held_drive_dbm": float(drive[worst_held]),
         "held_gain_db": float(gain_db[worst_held]),
         "held_drift_db": float(np.ptp(gain_db[swept:])),
@@ -342,6 +340,15 @@ def deviations(model, drive, gain_db, phase_deg, swept):
         "point_phase_dev_deg": float(abs(deviation_deg[worst_phase])),
         "point_phase_dev_at_dbm": float(drive[worst_phase]),
     }
+
+    # A sweep that never compresses leaves the transistor OP1dB unprinted, so that signoff reports
+    # the OP1dB agreement as not measured while EVM and the other figures still count.
+    if np.min(gain_db[:swept]) > gain_db[0] - 1.0:
+        print("model: transistor OP1dB not measured: the check sweep's gain never falls 1.0 dB below "
+              "its first point", file=sys.stderr)
+    else:
+        figures["transistor_op1db_dbm"], _, _, _ = compression_point(drive[:swept], drive[:swept] + gain_db[:swept])
+    return figures
 
 
 def bench(folder, paths):
@@ -358,7 +365,8 @@ def bench(folder, paths):
         "noise_dbm_hz": 10.0 * np.log10(model.noise_w_hz / 1e-3),
     }
     figures.update(check(folder, paths, model, ip1db))
-    figures["op1db_err_db"] = abs(op1db - figures["transistor_op1db_dbm"])
+    if "transistor_op1db_dbm" in figures:
+        figures["op1db_err_db"] = abs(op1db - figures["transistor_op1db_dbm"])
 
     signal = ofdm.he80_signal(seed=SIGNAL_SEED)
     figures.update(signal_figures(model, signal, np.random.default_rng(NOISE_SEED)))

@@ -292,3 +292,14 @@ def test_deviations_read_the_transistor_op1db_from_the_sweep():
     assert figures["transistor_op1db_dbm"] == pytest.approx(18.0, abs=0.01)
     with pytest.raises(MeasureError):
         model_bench.deviations(model, drive[:6], gain_db[:6], phase_deg[:6], 6)
+
+
+def test_a_check_sweep_that_never_compresses_leaves_only_the_op1db_out(capsys):
+    model, drive, gain_db, phase_deg = sweep_and_held(np.zeros(6), np.zeros(2))
+    flat = model.small_signal_db + np.array([0.0, 0.1, 0.2, -0.3, -0.6, -0.9, 0.0, 0.1])
+    figures = model_bench.deviations(model, drive, flat, phase_deg, 6)
+    assert "transistor_op1db_dbm" not in figures
+    assert "never falls 1.0 dB" in capsys.readouterr().err
+    with pytest.raises(MeasureError):
+        model_bench.deviations(model, drive[::-1], gain_db[::-1] - 5.0, phase_deg[::-1], 6)
+    assert figures["point_gain_dev_db"] > 0 and figures["gcomp_err_db"] > 0
