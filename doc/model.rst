@@ -23,10 +23,15 @@ power at the input and the delivered power into the 100 ohm load at the output. 
 g (AM-AM, dB) and phi (AM-PM, degrees) are natural cubic splines through the swept points, so the
 class-AB gain expansion before compression stays in the model. A Rapp curve can only fall with
 drive and would hide it. Below the lowest swept drive, G is the lowest point's gain. Above the
-highest (+10 dBm), the output amplitude and phase are held at the highest point's. The bench
+highest (+12 dBm), the output amplitude and phase are held at the highest point's. The bench
 prints the share of signal samples that fall above the sweep. When any sample of the EVM signal
 does, it leaves EVM unprinted, so that the evm row is not measured and fails, while the model's
-agreement with the transistors is still judged. The EVM-limited output power is taken with the
+agreement with the transistors is still judged. The sweep reaches +12 dBm, 8 dB or more past the
+model's IP1dB (0.1 to 3.8 dBm over the locked corners), so that the EVM signal of a part whose gain
+has collapsed stays inside it: under the planted fault feed_coil_decimal the gain is 3.7 dB at
+ff_hot, and with a +10 dBm top the EVM signal's peaks passed the sweep there (model bench on a
+patched copy, commit 8dc1c83). A fit that never falls 1 dB leaves the model's
+OP1dB unprinted and holds the check's tone at the top of the sweep. The EVM-limited output power is taken with the
 held output above the sweep, as a saturating amplifier gives it.
 
 n is white complex Gaussian noise whose one-sided density N0 is the amplifier's output noise at
@@ -47,13 +52,13 @@ $SIGNOFF_NETLIST.
      - drive
      - read
    * - fitting sweep
-     - -20 to +10 dBm available in 2 dB steps, 20 carrier periods each
+     - -20 to +12 dBm available in 2 dB steps, 20 carrier periods each
      - the last 10 periods of each step
    * - output noise
      - none, quiescent point
      - ``.noise`` at 2.45 GHz, Sparse solver
    * - check run
-     - -19 to +9 dBm in 2 dB steps, 20 periods each, then 100 periods held at the model's IP1dB
+     - -19 to +11 dBm in 2 dB steps, 20 periods each, then 100 periods held at the model's IP1dB
      - the last 10 periods of each step, and the last two 10-period windows of the held tone
 
 Amplitude and phase are fitted by least squares to the simulator's own time points over the
@@ -116,7 +121,7 @@ Limits of the estimate
   the log. None of them is in the signal path. Noise that rises with drive is not modelled. At
   3 dBm in 80 MHz the estimate is more than 75 dB below the signal, so it does not set the EVM.
 - Only high mode at 2.45 GHz, without mismatch, is modelled.
-- Above +10 dBm available drive the output is held, which is an assumption. At 12 dBm mean output
+- Above +12 dBm available drive the output is held, which is an assumption. At 12 dBm mean output
   no sample of the signal reaches it at any corner.
 
 Figures

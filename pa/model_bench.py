@@ -14,7 +14,7 @@ from pa.rf import MeasureError, compression_point, fundamental
 
 F0 = 2.45e9
 SOURCE_OHM = 100.0                          # differential, and so is the load
-FIT_DBM = np.arange(-20.0, 10.5, 2.0)       # available drive of the fitting sweep
+FIT_DBM = np.arange(-20.0, 12.5, 2.0)       # available drive of the fitting sweep
 CHECK_DBM = FIT_DBM[:-1] + 1.0              # the check run falls between the fitted points
 STEP_PERIODS = 20
 WINDOW_PERIODS = 10
@@ -296,9 +296,9 @@ def fit(folder, paths):
     return model
 
 
-def check(folder, paths, model, ip1db):
-    """Transistor points between the fitted ones, then a tone held at the model's IP1dB."""
-    levels = np.concatenate([CHECK_DBM, [ip1db]])
+def check(folder, paths, model, held_dbm):
+    """Transistor points between the fitted ones, then a tone held at held_dbm."""
+    levels = np.concatenate([CHECK_DBM, [held_dbm]])
     periods = np.concatenate([np.full(CHECK_DBM.size, STEP_PERIODS), [HOLD_PERIODS]])
     text, edges = stepped_deck("high-mode check run", levels, periods, paths, "check.raw")
     stops = np.concatenate([edges[1:], [edges[-1] - WINDOW_PERIODS / F0]])
@@ -356,17 +356,23 @@ def bench(folder, paths):
     print(f"transistor runs on the {netlist_kind(paths['netlist'])} of pa_core, netlist {paths['netlist']}")
 
     model = fit(folder, paths)
-    ip1db, op1db, gain_comp = model.compression()
     figures = {
         "gain_ss_db": model.small_signal_db,
-        "model_ip1db_dbm": ip1db,
-        "model_op1db_dbm": op1db,
-        "model_gain_comp_db": gain_comp,
         "noise_dbm_hz": 10.0 * np.log10(model.noise_w_hz / 1e-3),
     }
-    figures.update(check(folder, paths, model, ip1db))
-    if "transistor_op1db_dbm" in figures:
-        figures["op1db_err_db"] = abs(op1db - figures["transistor_op1db_dbm"])
+    # A fit that never compresses leaves the model's OP1dB unprinted, and the check's tone is
+    # then held at the top of the fitted sweep, so that EVM and the agreement still count.
+    try:
+        ip1db, op1db, gain_comp = model.compression()
+        figures.update({"model_ip1db_dbm": ip1db, "model_op1db_dbm": op1db, "model_gain_comp_db": gain_comp})
+        held_dbm = ip1db
+    except ModelError as error:
+        print(f"model: model OP1dB not measured: {error}; the check's tone is held at the top of the "
+              "fitted sweep", file=sys.stderr)
+        held_dbm = float(model.drive_dbm[-1])
+    figures.update(check(folder, paths, model, held_dbm))
+    if "transistor_op1db_dbm" in figures and "model_op1db_dbm" in figures:
+        figures["op1db_err_db"] = abs(figures["model_op1db_dbm"] - figures["transistor_op1db_dbm"])
 
     signal = ofdm.he80_signal(seed=SIGNAL_SEED)
     figures.update(signal_figures(model, signal, np.random.default_rng(NOISE_SEED)))
