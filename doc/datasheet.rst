@@ -80,10 +80,9 @@ Plots
 
 .. image:: am_am_pm.png
 
-The high-mode AM-AM and AM-PM at each corner. No corner expands before it compresses. Up to 14 dBm
-output the phase moves by at most 0.7 degrees at tt, ss_cold and ff_hot and by 5.3 degrees at
-ss_hot, where the cascode source node's pole moves most with the class-AB current (tone bench,
-sign-off run of commit 098805c).
+The high-mode AM-AM and AM-PM at each corner. No corner expands by more than 0.02 dB before it
+compresses. Up to 14 dBm output the phase moves by 4.6 degrees at tt, 2.2 at ss_cold, 5.4 at
+ss_hot and 5.6 at ff_hot (tone bench, sign-off run of commit 8f85eb4).
 
 .. image:: pae_modes.png
 
@@ -94,8 +93,8 @@ The wake-up from power-down in high mode, then the steps to medium and low mode,
 
 .. image:: evm.png
 
-EVM from the model at each corner against average output power. At 3 dBm it is 1.2% at tt and 1.9%
-at ss_hot, the worst corner (model bench, sign-off run of commit 098805c), against the
+EVM from the model at each corner against average output power. At 3 dBm it is 1.4% at tt and 1.9%
+at ss_hot, the worst corner (model bench, sign-off run of commit 8f85eb4), against the
 specification's 2.51%. The output power at which EVM reaches 2.51% is the row evm_limited_power in
 the figures table.
 
@@ -111,7 +110,7 @@ Figures without a row
 ---------------------
 
 These figures are printed by the benches but judged by no row. They are from the same sign-off
-run as the figures table below (commit 098805c), on the extracted core with the other blocks from
+run as the figures table below (commit 8f85eb4), on the extracted core with the other blocks from
 their schematics, except the model's, which come from its fit at each corner. The worst corner is
 taken over tt, ss_cold, ss_hot and ff_hot.
 
@@ -124,35 +123,35 @@ taken over tt, ss_cold, ss_hot and ff_hot.
      - worst corner
    * - medium and low-mode gain
      - ac
-     - 9.87 dB, 0.37 dB
-     -
+     - 8.32 dB, -1.16 dB
+     - 6.88 dB, -2.62 dB (ff_hot)
    * - input match S11
      - ac
-     - -28.9 dB
-     - -24.4 dB (ss_cold)
+     - -29.5 dB
+     - -24.6 dB (ss_cold)
    * - Psat, high mode
      - tone
-     - 18.57 dBm
-     - 17.68 dBm (ss_hot)
+     - 18.48 dBm
+     - 17.69 dBm (ss_hot)
    * - AM-PM from -20 dBm available to 14 dBm output
      - tone
-     - +0.68 degrees
-     - +5.31 degrees (ss_hot)
+     - +4.58 degrees
+     - +5.55 degrees (ff_hot)
    * - its split: gate, cascode source node, output
      - tone
-     - -0.78, -1.05, +2.51 degrees
-     - -1.20, +2.21, +4.30 degrees (ss_hot)
+     - -0.87, +1.48, +3.97 degrees
+     - -0.86, +2.45, +3.96 degrees (ff_hot)
    * - least input-device Vds at OP1dB
      - tone
-     - 0.41 V
-     - 0.35 V (ss_cold)
+     - 0.32 V
+     - 0.27 V (ff_hot)
    * - vbias replica current
      - startup
-     - 354 uA
-     - 305 uA (ss_hot) to 376 uA (ff_hot)
+     - 400 uA
+     - 389 uA (ss_hot) to 418 uA (ff_hot)
    * - vcas within 1% after cas_en
      - startup
-     - 5.5 ns
+     - 5.4 ns
      - 11.2 ns (ss_cold)
    * - vcas droop, every unit switching on
      - startup
@@ -160,42 +159,38 @@ taken over tt, ss_cold, ss_hot and ff_hot.
      - 83 mV (ss_cold)
    * - ACPR at 12 dBm, from the model
      - model
-     - -29.3 dBc
+     - -29.8 dBc
      - -28.7 dBc (ss_hot)
    * - largest swept-point deviation of the model from the transistors, against the bench's own
        0.2 dB and 2 degrees
      - model
-     - 0.011 dB, 0.35 degrees
-     - 0.51 degrees (ss_cold)
+     - 0.013 dB, 0.34 degrees
+     - 0.020 dB, 0.78 degrees (ss_cold)
 
 Sign-off
 --------
 
-The figures table below is from the ``signoff run signoff/pa.toml`` of ``.ci/run`` on commit
-098805c, in a clean clone beside a copy of the lock with an empty HOME. Its report is
-build/signoff/pa/report.json, and its decks and logs are under build/signoff/pa/spec/BENCH/CORNER.
-signoff's own table says "on the schematic" for these rows, because the blocks other than pa_core
-have no layout. Every locked row and every project row is met, the four planted faults of that
+The figures table below is from ``make signoff`` on commit 8f85eb4 in the working tree, beside
+the lock. Its report is build/signoff/pa/report.json, and its decks and logs are under
+build/signoff/pa/spec/BENCH/CORNER. signoff's own table says "on the schematic" for these rows,
+because the blocks other than pa_core have no layout. Every locked row and every project row is
+met, op1db_mismatch and replica_mismatch at every locked corner, the five planted faults of that
 commit are caught (the logic faults mode_filter_two_samples and cas_left_high by the seq_bench
-row), and the run ends SIGNOFF PASS. The stretch rows pae_medium and evm_limited_power are printed
-unmet, and ``signoff/pending`` keeps them with the design targets that are still missed.
+row, replica_scale by quiescent, feed_coil_unit by model_gain and feed_coil_decimal by evm), and
+the run ends SIGNOFF PASS. The stretch rows pae_medium and evm_limited_power are printed unmet, and
+``signoff/pending`` keeps them with the design targets that are still missed.
 
 The same run of ``signoff run signoff/pa_core.toml`` ends SIGNOFF PASS: no DRC violation in the
 kit's KLayout deck or Magic's full rules, LVS matching 77 devices and 11 ports, 2.94 pF of
 extracted wiring, the row half_balance at every corner, and the planted layout fault caught by
 LVS. The core is 417 um by 96 um (39,918 um2).
 
-Commit f496826 adds a fifth fault (feed_coil_decimal) and changes no circuit. Its ``.ci/run`` with
-an empty HOME gave the same values.csv in a clean clone beside a copy of the lock, caught all five
-faults and ended SIGNOFF PASS for both configurations. So did a clean clone with nothing beside it,
-where the lock check is not applicable.
-
 .. Everything below is generated by pa/datasheet.py.
 
 Figures
 -------
 
-Every figure below is from the signoff run of .ci/run on commit 098805c, extracted core. A cell gives the worst value at that corner over its temperatures and, at tt, over the mismatch samples where the row asks for them. An empty cell is a corner that the row does not name.
+Every figure below is from the signoff run of make signoff on commit 8f85eb4, extracted core. A cell gives the worst value at that corner over its temperatures and over the mismatch samples where the row asks for them. An empty cell is a corner that the row does not name.
 
 .. list-table::
    :header-rows: 1
@@ -210,28 +205,28 @@ Every figure below is from the signoff run of .ci/run on commit 098805c, extract
    * - gain_high: high-mode transducer gain at 2.45 GHz, 100 ohm differential source and load
      - at least 10 dB
      - extracted core
-     - 17.048
-     - 17.793
-     - 15.383
-     - 15.973
+     - 15.516
+     - 17.119
+     - 15.353
+     - 14.06
    * - op1db_high: high-mode output power at 1 dB compression into 100 ohm differential
      - at least 13 dBm
      - extracted core
-     - 15.516
-     - 14.932
-     - 14.688
-     - 14.222
+     - 17.04
+     - 16.145
+     - 14.728
+     - 16.925
    * - pae_op1db: power-added efficiency at the high-mode OP1dB, all supplies counted
      - at least 15 %
      - extracted core
-     - 30.321
-     - 31.446
-     - 28.631
-     - 22.904
+     - 34.03
+     - 34.623
+     - 27.266
+     - 30.728
    * - pae_medium: medium-mode PAE at 3 dBm output
      - at least 8 % (stretch)
      - extracted core
-     - 5.1247
+     - 4.4547
      - 
      - 
      - 
@@ -245,87 +240,87 @@ Every figure below is from the signoff run of .ci/run on commit 098805c, extract
    * - stress: least margin of any device to its rated voltage under full drive (+8 dBm available), every mode, power-down, and power-down with VDD18 at 0 V
      - at least 0 V
      - extracted core
-     - 0.3247
-     - 0.2232
-     - 0.2975
-     - 0.4191
+     - 0.344
+     - 0.2312
+     - 0.2979
+     - 0.4505
    * - balance: gain balance between the two halves of the high-mode amplifier, every mismatch sample
      - at most 0.5 dB
      - extracted core
-     - 0.1264
+     - 0.1846
      - 
      - 
      - 
    * - function_typical: the sequencer wakes the amplifier and steps it through high, medium and low mode; least gain step between modes
      - at least 3 dB
      - extracted core
-     - 7.1593
+     - 7.1685
      - 
      - 
      - 
    * - function: the same whole-circuit run at every corner
      - at least 3 dB
      - extracted core
-     - 7.1593
-     - 7.2229
-     - 7.1072
-     - 7.1331
+     - 7.1685
+     - 7.2267
+     - 7.1071
+     - 7.1511
    * - wakeup: power-down release to high-mode gain within 0.5 dB of its final value, sequencer co-simulated
      - at most 1000 ns
      - extracted core
-     - 618.78
-     - 651.43
+     - 620.41
+     - 653.06
      - 680.82
      - 595.92
    * - startup: self-biased reference within 2% of its final current after enable and after a slow supply ramp
      - at most 300 ns
      - extracted core
-     - 163.1
-     - 187.64
-     - 207.18
-     - 102.89
+     - 103.64
+     - 142.74
+     - 181.22
+     - 135.51
    * - pd_current: power-down current from every supply of the macro, the worse of VDD18 up and VDD18 at 0 V
      - at most 10 uA
      - extracted core
      - 
      - 
      - 
-     - 5.6535
+     - 5.6864
    * - quiescent: high-mode quiescent power from every supply of the macro
      - at most 80 mW
      - extracted core
-     - 56.121
+     - 50.569
      - 
      - 
      - 
    * - evm: 80 MHz 256-QAM 802.11ax EVM at 3 dBm average output, high mode, from the model
      - at most 2.51 %
      - model
-     - 1.1824
-     - 1.4582
-     - 1.9107
-     - 1.3116
+     - 1.3823
+     - 1.3317
+     - 1.9192
+     - 1.6173
    * - mask: 802.11ax 80 MHz spectral mask margin at 41 MHz offset, 12 dBm average output, high mode, from the model
      - at least 0 dB (stretch)
      - model
-     - 4.4599
-     - 4.6187
-     - 3.9317
-     - 4.377
+     - 5.3176
+     - 5.148
+     - 3.9468
+     - 5.6501
    * - model_op1db: model OP1dB against the transistors, absolute difference
      - at most 0.5 dB
      - model
-     - 0.1693
-     - 0.1788
-     - 0.1247
-     - 0.0058
+     - 0.0968
+     - 0.2249
+     - 0.0921
+     - 0.1603
    * - model_gain: model gain at compression against the transistors, absolute difference
      - at most 0.5 dB
      - model
-     - 0.0031
-     - 0.0052
-     - 0.0072
-     - 0.0082
+     - 0.0026
+     - 0.0025
+     - 0.0076
+     - 0.0062
    * - seq_bench: self-checking sequencer bench against its reference model
      - at most 0
      - RTL in Icarus
@@ -371,42 +366,56 @@ Every figure below is from the signoff run of .ci/run on commit 098805c, extract
    * - stress_sequence: least margin of any device to its rated voltage through a sequenced wake-up and power-down in high mode at full drive (+8 dBm available)
      - at least 0 V
      - extracted core
-     - 0.2575
-     - 0.2158
-     - 0.2871
-     - 0.1046
-   * - op1db_mismatch: high-mode OP1dB at every one of 30 fixed-seed mismatch samples
+     - 0.3021
+     - 0.2243
+     - 0.2243
+     - 0.3962
+   * - stress_temperatures: least margin of any device to its rated voltage under full drive, every mode and power-down, at -40 C and 85 C
+     - at least 0 V
+     - extracted core
+     - 0.3084
+     - 0.2312
+     - 0.2312
+     - 0.4058
+   * - op1db_mismatch: high-mode OP1dB at every one of 30 fixed-seed mismatch samples, every corner
      - at least 13 dBm
      - extracted core
-     - 14.883
-     - 
-     - 
-     - 
+     - 16.887
+     - 15.217
+     - 13.772
+     - 16.516
+   * - replica_mismatch: sigma over mean of the vbias replica current over 30 fixed-seed mismatch samples, every corner
+     - at most 0.015
+     - extracted core
+     - 0.0099807
+     - 0.013374
+     - 0.0077883
+     - 0.0077459
    * - quiescent_corners: high-mode quiescent power from every supply of the macro, design target at every corner
      - at most 100 mW (stretch)
      - extracted core
-     - 56.121
-     - 45.629
-     - 43.206
-     - 68.155
+     - 50.569
+     - 46.883
+     - 48.536
+     - 57.217
    * - vcas_loop: least phase margin of the vcas follower loop, probed between sense and force, with no cell, the 1x cell and every cell on
      - at least 45 deg
      - extracted core
-     - 69.925
+     - 69.99
      - 133.49
-     - 82.811
-     - 62.83
+     - 82.813
+     - 63.024
    * - ref_loop: least phase margin of the transistor reference (vbias) and the threshold reference (vcas) loops
      - at least 45 deg
      - extracted core
-     - 84.247
-     - 85.719
-     - 86.335
-     - 84.222
+     - 68.501
+     - 76.197
+     - 65.048
+     - 64.256
    * - evm_limited_power: high-mode average output power at which the model's EVM reaches 2.51%, design target at every corner
      - at least 8 dBm (stretch)
      - model
-     - 9.0376
-     - 8.8052
-     - 5.937
-     - 7.7788
+     - 9.8638
+     - 9.6655
+     - 5.9067
+     - 9.7905

@@ -346,8 +346,9 @@ on the cascoded one. The old mirror's triode XMQ3 had degenerated the loop, and 
 mirror leaves every device's threshold 1.3 to 2 times as much leverage, most at ss_cold (XMA3
 -3.2%/mV, XMQ1 -2.6%/mV, from an operating-point sensitivity run). A 3% change of the XMQ3 ratio
 moved the current by 12%, and the sensitivity did not depend on that ratio. The loop is now twelve
-times the width its current needs, which gives 0.8 to 1.3% at the locked corners for about 3.5 mW
-more at tt.
+times the width its current needs at the same densities, which gives 0.8 to 1.3% at the locked
+corners. The chain then draws 1.97 mA from VDDPA at tt, so the step from six to twelve times costs
+about 3.3 mW (operating point of pa_bias alone at tt in a scratch deck, commit 8dc1c83).
 
 Overshoot of the enlarged reference at start-up
 -----------------------------------------------
@@ -378,7 +379,8 @@ table (scratch operating points at 1 uA and 42 uA) showed that the 01v8 nfet's t
 of the kit's devices from ss to ff, and the lvt nfet's about 9 mV more at L 2 um and 60 mV more at
 the unit's density and length. One third of the replica's width is now nfet_01v8_lvt, so the units
 at ff draw 0.97 times their ss current at 85 C and 3.0 V, against 1.17 times before (core bench).
-An all-lvt replica gave the fast corners about 0.77 but cut tt below its EVM range.
+An all-lvt replica gave the fast corners about 0.77 of ss, but it would have put tt under the
+lowest density at which the sweep met EVM there.
 
 Replica fault no longer caught after the lvt split
 --------------------------------------------------
@@ -387,3 +389,45 @@ The planted fault replica_width drew XMR1 with one 6 um finger in place of two. 
 beside it the replica density rose only 1.5 times and the quiescent power at tt went to 64.0 mW,
 inside the 80 mW row (idle bench), so the fault was no longer caught. The planted slip is now
 XMP4's finger count typed as 84 for 24 (fault replica_scale), which gives 183 mW.
+
+OP1dB at ss_hot with capacitors low
+-----------------------------------
+
+The 14.5 dBm OP1dB design target is met at every locked corner but not at the crossing
+ss_hot_rc_low (ss, 3.0 V, 85 C, resistors and capacitors low), where the tone bench gives 13.87 dBm
+against 14.73 dBm at ss_hot (``make crossings`` on commit 8f85eb4). The replica current is the same
+at both (388.5 uA), so the loss is the networks' capacitor corner. Four copies of that commit were
+run with ``signoff sim crossings/pa_crossings.toml tone model --corner ss_hot_rc_low,ss_hot``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - OP1dB at ss_hot_rc_low
+     - OP1dB at ss_hot
+     - EVM at ss_hot
+   * - as built (XMP4 24 fingers, series MIMs 28 um)
+     - 13.87 dBm
+     - 14.73 dBm
+     - 1.92%
+   * - XMP4 26 fingers (8% more density)
+     - 12.79 dBm
+     - 13.42 dBm
+     - 1.83%
+   * - XMP4 22 fingers (8% less density)
+     - 14.43 dBm
+     - 15.75 dBm
+     - 2.21%
+   * - series MIMs 29.4 um (10% more capacitance, a lower load line)
+     - 14.02 dBm
+     - 14.94 dBm
+     - 2.02%
+   * - XMP4 25 fingers and series MIMs 29 um
+     - 13.40 dBm
+     - 14.44 dBm
+     - 1.92%
+
+At ss the density trades OP1dB against EVM: less density raises OP1dB but takes ss_hot's EVM past
+the 2.0% design target before ss_hot_rc_low reaches 14.5 dBm, and a lower load line does the same
+for a smaller gain. No copy met both targets, so the design is unchanged, and the OP1dB target at
+that crossing stands in ``signoff/pending`` with 13.87 dBm, over the specification's 13 dBm.

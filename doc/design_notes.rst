@@ -5,10 +5,8 @@ troika_pa's high-mode path is an input pi-network, seven cascode units on shared
 and an output L-network. pa_bias sets the input devices' bias and the cascode gates, pa_gate_comp
 holds the gate network's phase against drive, and pa_seq brings the blocks up in order. Each
 section below gives a block as it stands and why it is so. Figures with no other run named are from
-the ``signoff run signoff/pa.toml`` of ``.ci/run`` on commit 098805c (extracted core of pa_core,
-the other blocks from their schematics). Operating-point voltages are read from the tone bench's
-operating point in ``signoff sim signoff/pa.toml tone model --corner C -j 2`` on commit 8542206,
-which changed no circuit after 098805c. The investigations that led here are under History at
+the ``make signoff`` run on commit 8f85eb4 (extracted core of pa_core, the other blocks from their
+schematics), called the sign-off run below. The investigations that led here are under History at
 the end.
 
 pa_unit
@@ -19,16 +17,18 @@ an nfet_g5v0d10v5 cascode of 400 um (40 fingers of 10 um at L 0.5 um). The two c
 their gate cg, whose 2 pF MIM to vss holds it against the second harmonic, while the differential
 signal cancels there.
 
-- The input width puts the unit at about 20 uA/um, where the class-AB expansion cancels the
-  gradual gain sag of a higher density (Design failures, section Early compression at a high bias
-  density). The gm/ID sizing (``make gmid``) gives 54 um at that density. At tt the seven units
-  draw 7.89 mA a side in the core bench (``signoff sim signoff/pa_core.toml core --corner tt`` on
-  commit 8542206), 20.9 uA/um, and vbias is 0.811 V at tt, 0.873 V at ss_cold, 0.813 V at ss_hot
-  and 0.756 V at ff_hot (tone bench operating point, commit 8542206).
+- The input width comes from the gm/ID sizing (``make gmid``) at about 20 uA/um, where the
+  class-AB expansion cancels the gradual gain sag of a higher density (Design failures, section
+  Early compression at a high bias density). The transistor reference sets the density that the
+  units run at: the seven units draw 6.14 mA a side at tt, 16.2 uA/um, 6.07 mA at ss_cold, 6.51 mA
+  at ss_hot and 6.49 mA at ff_hot (core bench of the sign-off run's ``signoff run
+  signoff/pa_core.toml``), and vbias is given under The reference below. On commit 8542206 they
+  drew 7.89 mA a side at tt (20.9 uA/um). The lvt part of the replica now lowers the density, most
+  at the fast corners, where OP1dB had the least margin under mismatch (R35).
 - The cascode width keeps the input device in saturation at the current peaks of full drive. The
   gm/ID sizing gives 348 um, and 200 um had let the input drains fall to 0.10 V (Design failures,
   section Input device out of Vds at full drive). The least input-device Vds at the OP1dB step is
-  0.41 V at tt and 0.35 V at ss_cold (tone bench, sign-off run of commit 098805c).
+  0.32 V at tt and 0.27 V at ff_hot (tone bench, sign-off run).
 - The cascode's gate-source and source junction capacitance make up most of the cascode source
   node, whose pole sets most of the AM-PM (Linearity analysis). The width is held by the peak
   current, so it is no free lever there (R32).
@@ -61,23 +61,63 @@ The reference
 The vbias replica is fed from a transistor reference. An nfet_01v8 pair in weak inversion (XMA1 and
 XMA2, 1 to 2 in width and 4 to 1 in current, 2 um by 2 um fingers) puts a few Ut across a triode
 nfet_01v8 (XMA3), so the current is a multiple of the nfet's specific current and holds no
-resistor. A 5 V cascode (XMK2) keeps the thin drains under 1.95 V, and the long PMOS mirror (XMQ1
-to XMQ3, L 8 um) is driven by a native follower (XMH1), so the loop's slow node is the MIM XCD and
-not the mirror gates. A start-up kick pulls the mirror on until XMS8 sees the pair
-conduct, and then only XMS9's leakage flows.
+resistor. A 5 V cascode (XMK2) keeps the thin drains under 1.95 V.
 
-XMO1 copies the reference into XMO3, and XMP4 (19 fingers against XMO3's 2) feeds the replica XMR1,
-three of the unit's 6 um fingers (18 um), whose drain a cascode replica (XMC1) holds near the unit's
-own. Its gate is rcas, the vcas copy of the replica stack, which bias_en enables, so vbias is
-defined from bias_en on while vcas is still at 0 V (R19). The replica current is 354 uA at tt,
-335 uA at ss_cold, 305 uA at ss_hot and 376 uA at ff_hot (startup bench, sign-off run of commit
-098805c). It agrees within 0.1 uA between resistors high and low at one process and temperature
-(Corner crossings), and it is about 9% lower at ss_hot than at ss_cold, where the first reference
-was 17% lower (History). 18 um keeps the replica's own mismatch inside the op1db_mismatch row (14.88
-dBm at the least of 30 samples at tt).
+- The PMOS mirror (XMQ1 to XMQ3, L 8 um in 2 um fingers) works under three PMOS cascodes (XMQ6 to
+  XMQ8) with one gate, qcas, which the native diode XMH4 holds one native Vgs under qgate. The
+  three mirror drains therefore sit at one level at every supply, and the replica current moves
+  under 1% from 3.0 to 3.6 V (R34; supply sweep in Corner crossings). XMQ3 against XMQ1 sets the
+  level and the temperature slope together.
+- A native follower (XMH1) drives the mirror gates from qdrn. The 7.2 pF MIM XCD sits across it,
+  from qdrn to qgate: below the follower's bandwidth it makes qdrn integrate quickly, so the loop
+  recovers soon from the start-up kick, and above it XCD sets the crossover. The loop keeps 64 to
+  76 degrees of phase margin (ref_loop row).
+- Every branch of the loop, with its mirror, cascodes, follower and kick, is twelve times the width
+  its current alone needs, at the same densities, so that the replica's own sigma over 30 mismatch
+  samples is 0.77 to 1.34% at the locked corners (replica_mismatch row), inside the 1.5% design
+  target (R35). Its current rises with its gate area, so the start-up stays short (R41): the chain
+  draws 1.97 mA from VDDPA at tt (operating point of pa_bias alone in a scratch deck, commit
+  8dc1c83).
+- Start-up: while the sense node tsense is high, XMS5 and XMS12 pull qgate and qcas down and XMS11
+  draws a bounded current from qdrn, until XMS8 sees the pair conduct. XMS7 is a native device with
+  its gate on agate, so the sense device's drain smid stays under agate and ground-referenced
+  through the kick, and XMS8 is a small nfet_01v8_lvt whose channel charge cannot pump that node
+  far (R33). Once started only XMS9's leakage flows. The replica current settles within 2% in 104
+  to 181 ns at the locked corners (startup row).
+
+XMO1 copies the reference into XMO3, and XMP4 (24 fingers against XMO3's 16) feeds the replica: two
+of the unit's 6 um fingers (XMR1) beside 6 um of nfet_01v8_lvt (XMR4), under a cascode replica
+(XMC1) whose gate is rcas, the vcas copy of the replica stack. bias_en enables rcas, so vbias is
+defined from bias_en on while vcas is still at 0 V (R19). The lvt part sets the process slope: its
+threshold falls further than the unit's from ss to ff, so the fast corners reach the replica
+current at a lower vbias and run the units at a lower density, where their OP1dB has room (R35).
+The replica current and vbias are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - replica current
+     - vbias
+   * - tt
+     - 400.4 uA
+     - 0.787 V
+   * - ss_cold
+     - 416.6 uA
+     - 0.864 V
+   * - ss_hot
+     - 388.5 uA
+     - 0.812 V
+   * - ff_hot
+     - 417.6 uA
+     - 0.720 V
+
+(startup bench ``iref_replica_ua`` and idle bench ``vbias_high_v``, sign-off run of commit
+8f85eb4). The current agrees within 0.1 uA between resistors high and low at one process and
+temperature (Corner crossings).
 
 The threshold reference sets vcas alone (R30). Its current is a 5 V nfet's Vgs (XMN1) over a
-res_high_po resistor (XR1), 30.4 uA at tt (startup bench, commit 8542206), and it follows the
+res_high_po resistor (XR1), 30.4 uA at tt (startup bench, sign-off run), and it follows the
 resistor corner. 2 Iref from it runs through the vcas replica stack: the native follower copy XMR2,
 the cascode replica XMR3 (1/20 of the unit's cascode) and the knee resistor XR2. The knee drop
 stands for the input device's drain at quiescent. XMR2 is native because a 5 V nfet with its
@@ -96,11 +136,11 @@ give, so the 39 pF reservoir XCV sits behind about 230 ohm (XRZ), whose zero giv
 their phase. The enable switches in series with the cg bypasses do the same for the full load.
 
 vcas is the cascode replica's Vgs over a knee resistor carrying 2 Iref. It reads 1.69 V at tt,
-1.65 V at ss_cold, 1.60 V at ss_hot and 1.57 V at ff_hot (startup bench). Above about 1.75 V at tt
+1.66 V at ss_cold, 1.61 V at ss_hot and 1.58 V at ff_hot (startup bench). Above about 1.75 V at tt
 the follower's own devices leave saturation, and at ss_cold the follower's headroom is what limits
-the droop when every unit switches on. In the sign-off run of commit 098805c the loop keeps
-at least 62.8 degrees of phase margin (loop bench, ff_hot), and vcas droops 6 mV at tt and 83 mV
-at ss_cold when every unit switches on (startup bench), over the 50 mV design target
+the droop when every unit switches on. In the sign-off run the loop keeps at least 63.0 degrees
+of phase margin (loop bench, ff_hot), and vcas droops 6 mV at tt and 83 mV at ss_cold when every
+unit switches on (startup bench), over the 50 mV design target
 (``signoff/pending``). Both native devices are drawn at L 2 um to hold XMF1's
 leakage in power-down (Design failures, section Native follower leakage in power-down).
 
@@ -110,7 +150,7 @@ The vcomp generator
 vcomp biases the gate compensation. A thin pfet diode (XMD1, L 0.5 um like the compensation pfets,
 0.03 uA/um) on a thin nfet diode (XMD2, 0.3 uA/um), fed with Iref/2, sits about 0.1 V under Vtn +
 abs(Vtp) and follows the corner: 1.424 V at tt, 1.681 V at ss_cold, 1.287 V at ss_hot and 1.203 V at
-ff_hot (tone bench operating point, commit 8542206). That keeps the pfets' inversion edge just under
+ff_hot (operating point of pa_bias alone in a scratch deck, commit 8dc1c83). That keeps the pfets' inversion edge just under
 the quiescent gate, where their capacitance rise with drive is largest and least sensitive to vcomp.
 bias_en low clamps vcomp to vss.
 
@@ -123,8 +163,8 @@ gates alone carry 0.59 pF, and an L-network from 50 ohm can absorb at most 1/(2 
 0.65 pF, so the pfets' 0.35 pF a gate needed the shunt element. The gates are fed from vbias
 through 175 ohm res_high_po resistors, about 310 ohm differential with the gate's own loss. That
 keeps the step-up under 320 ohm differential, so the gates' swing at full drive stays inside the
-input devices' rating (R3). A 2 pF MIM on vbias returns the common mode. S11 is -28.9 dB at tt
-(ac bench, sign-off run of commit 098805c).
+input devices' rating (R3). A 2 pF MIM on vbias returns the common mode. S11 is -29.5 dB at tt
+(ac bench, sign-off run).
 
 pa_gate_comp
 ------------
@@ -135,8 +175,8 @@ capacitance than the swing above it gains, so the large-signal capacitance falls
 network's phase leads. pa_gate_comp puts a thin pfet MOS capacitor (W 300 um, L 0.5 um, 5 um fingers
 for a low poly resistance) on each gate, with source, drain and well on vcomp. Its inversion edge
 sits just under the quiescent gate, so its large-signal capacitance rises with drive. The surplus
-over the input devices' fall turns the gate side's AM-PM negative (-0.78 degrees at tt, -1.20 at
-ss_hot, tone bench, sign-off run of commit 098805c) and offsets part of the cascode source node's
+over the input devices' fall turns the gate side's AM-PM negative (-0.87 degrees at tt, -1.21 at
+ss_hot, tone bench, sign-off run) and offsets part of the cascode source node's
 and the drain's. The channel charge returns through a 1 pF MIM beside the pfets. The pfets sit
 beside the input network and not in the core, because they load only the shared gate nets.
 
@@ -185,7 +225,7 @@ ungated branch of the clock tree keeps toggling in power-down, so it is built fr
 latency balancing across the gate and no dummy loads (Design failures, section Sequencer clock
 tree in power-down). The idle bench simulates the flow's final netlist in the kit's transistor-level
 cells on VDD18, with its clock running through the power-down window, pd high and rst_n released,
-so ``idle.ipd_ua`` counts the sequencer: 5.65 uA at ff_hot (0.96 uA without it, Design failures,
+so ``idle.ipd_ua`` counts the sequencer: 5.69 uA at ff_hot in the sign-off run (0.96 uA without it, Design failures,
 section Native follower leakage in power-down). The routed wiring is not in that netlist and stands
 in ``signoff/pending``. The idle bench takes about 3.5 minutes a corner.
 
@@ -193,58 +233,61 @@ Linearity at sign-off
 ---------------------
 
 EVM is set by AM-PM, and three cuts brought it under the specification's 2.51% at every corner
-and at every crossing (Corner crossings):
-the gate compensation (pa_gate_comp), the output network retuned for the extracted drain at a
-184 ohm load line, and the transistor reference, which gives the hot corners more input current
-than a resistor-referenced one. AM-PM is the tone bench's phase change from -20 dBm available to
-the step nearest 14 dBm output, split at the gate, the cascode source node and the output. EVM is
-from the model bench at 3 dBm.
+and at every crossing (Corner crossings): the gate compensation (pa_gate_comp), the output network
+retuned for the extracted drain at a 184 ohm load line, and the transistor reference, which gives
+the hot corners more input current than a resistor-referenced one. AM-PM is the tone bench's phase
+change from -20 dBm available to the last step under 14 dBm output, split at the gate, the cascode
+source node and the output. EVM is from the model bench at 3 dBm. All from the sign-off run.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - replica current
-     - AM-PM
+     - AM-PM (degrees)
      - gate, source node, output
      - EVM
      - OP1dB
      - PAE at OP1dB
    * - tt
-     - 354 uA
-     - +0.68
-     - -0.78, -1.05, +2.51
-     - 1.18%
-     - 15.52 dBm
-     - 30.3%
+     - 400 uA
+     - +4.58
+     - -0.87, +1.48, +3.97
+     - 1.38%
+     - 17.04 dBm
+     - 34.0%
    * - ss_cold
-     - 335 uA
-     - +0.65
-     - -1.10, -1.29, +3.04
-     - 1.46%
-     - 14.93 dBm
-     - 31.4%
+     - 417 uA
+     - +2.22
+     - -1.75, +0.32, +3.65
+     - 1.33%
+     - 16.14 dBm
+     - 34.6%
    * - ss_hot
-     - 305 uA
-     - +5.31
-     - -1.20, +2.21, +4.30
-     - 1.91%
-     - 14.69 dBm
-     - 28.6%
+     - 389 uA
+     - +5.41
+     - -1.21, +2.28, +4.33
+     - 1.92%
+     - 14.73 dBm
+     - 27.3%
    * - ff_hot
-     - 376 uA
-     - +0.29
-     - -0.37, -1.45, +2.10
-     - 1.31%
-     - 14.22 dBm
-     - 22.9%
+     - 418 uA
+     - +5.55
+     - -0.86, +2.45, +3.96
+     - 1.62%
+     - 16.93 dBm
+     - 30.7%
 
-Against the first cut's 8 Iref the replica current is 1.46 times at tt, 1.35 at ss_cold, 1.48 at
-ss_hot and 1.55 at ff_hot. The quiescent power at tt rose from 40.5 to 56.1 mW, inside the 80 mW
-row, and OP1dB fell by 2.8 to 3.8 dB, which the margin over the 13 dBm row allowed. ss_hot still
-carries the most AM-PM, because its cascode source node's pole sits lowest (Linearity analysis).
-The AM-AM no longer expands at any corner, and it falls by 0.46 to 0.64 dB before 3 dB under OP1dB,
-under the -0.5 dB design target at three corners (``signoff/pending``).
+The lvt part of the replica and XMP4's scale (The reference) brought the density down from 20.9
+to 16.2 uA/um at tt, which raised OP1dB by 1.5 dB at tt and 2.7 dB at ff_hot against the sign-off
+run of commit 098805c, kept EVM within 2.0% at every corner and cut the quiescent power at
+tt from 56.1 to 50.6 mW. Over 30 mismatch samples the mean less three sigma of OP1dB is 16.74 dBm at
+tt, 14.99 at ss_cold, 13.54 at ss_hot and 16.29 at ff_hot, over the 13.5 dBm design target (tone
+figures of the op1db_mismatch row). ss_hot carries the least OP1dB and the most EVM, because its
+cascode source node's pole sits lowest (Linearity analysis). The AM-AM does not expand by more than
+0.02 dB at any corner, and it falls by 0.20 dB at tt and 0.31 dB at ff_hot, but by 0.55 dB at
+ss_cold and 0.56 dB at ss_hot, before 3 dB under OP1dB, under the -0.5 dB design target there
+(``signoff/pending``).
 
 History
 -------

@@ -7,7 +7,11 @@ from a review of the first cut at typical, read as netlists and waveforms with t
 run over 16 mismatch samples and with steps four times longer. R19 to R22 came from a review of the
 revised design, worked by hand and checked against the netlists and the RTL. R23 to R27 came from a
 review of the signed-off core, whose only open row was EVM, read as node-by-node tone waveforms and
-model sweeps, and R28 to R32 from a review of that revision checked against the netlists. Each
+model sweeps, and R28 to R32 from a review of that revision checked against the netlists. R33 to
+R37 came from a review of the linearity revision, which ran the crossings' configuration with three
+more corners (ff at -40 C and 3.6 V with resistors and capacitors low, tt at 3.0 V and at 3.6 V),
+the tone bench over 30 mismatch samples at the fast low-supply crossing and a copy with the gate
+compensation replaced by linear MIMs, and R41 from a review of the plan that answered them. Each
 finding below keeps its failing case, its severity, the fix taken into the design and the test or
 run that covers it now. A run named here is a ``signoff`` bench at the corner given. Where the cover
 is not built yet, the row says so and the part stands in ``signoff/pending``.
@@ -76,7 +80,8 @@ Findings
        VDD18, its clock running, pd high and rst_n released: 5.32 uA at ff_hot and 3.72 uA at tt
        (extracted pa_core) when the clock tree was rebuilt (Design failures, section Sequencer
        clock tree in power-down), from 0.96 uA and 0.17 uA without it, and 5.65 uA at ff_hot in
-       the sign-off run of commit 098805c. The routed wiring is not simulated
+       the sign-off run of commit 098805c (5.69 uA in that of commit 8f85eb4). The routed wiring
+       is not simulated
        (about 1 uA more at ff_hot, estimated) and stands in ``signoff/pending``.
        The row seq_bench checks at every clock cycle that the gated clock gives an edge exactly when
        its reference model expects one, so the gate is shown to close in power-down in logic
@@ -139,8 +144,9 @@ Findings
        in its post log. The first core missed the AM-AM design target of +0.3 dB at ss_hot (+0.70 dB
        of expansion on the extracted core). The transistor reference (R24) traded that expansion
        for compression of 0.46 to 0.64 dB before 3 dB under OP1dB, under the target's -0.5 dB at
-       three corners (tone bench, sign-off run of commit 098805c), and the miss stands in
-       ``signoff/pending``.
+       three corners (tone bench, sign-off run of commit 098805c). In the sign-off run of commit
+       8f85eb4 it falls 0.20 to 0.56 dB, past -0.5 dB at ss_cold and ss_hot, and the miss stands
+       in ``signoff/pending``.
    * - R14
      - Psat at ss_hot was 15.6 dBm, so even a flat gain would compress near 12.8 dBm there.
      - high
@@ -299,3 +305,71 @@ Findings
        source is not allowed by the kit's rule hvdifftap.21 (diffusion must not straddle hvi), and
        a schematic estimate gave only 0.6 to 0.9 degrees for it, so the layout is unchanged.
      - the tone bench's am_pm_mid_deg and vds_min_op1db_v at every corner.
+   * - R33
+     - At ff, 3.6 V, -40 C with resistors and capacitors low, stress_wake gave -0.030 V: the
+       start-up sense device XMS8 (nfet_01v8) saw 1.98 V drain to source about 178 ns into the
+       wake-up, because XMS5 pulled qgate to 0, kgate undershot and was then slewed to about 2.2 V
+       while agate was still low, and the sense node smid followed kgate through XMS7. No locked
+       corner has ff at -40 C.
+     - high
+     - smid is ground-referenced: XMS7 is a native device with its gate on agate, so smid stays
+       under agate through the kick, and XMS8 is a small nfet_01v8_lvt (W 8, L 0.5 um) whose
+       channel charge cannot pump its floating drain far. A narrow qdrn pull-down (XMS11) bounds
+       the kick. nfet_01v8_lvt is rated in pa/stress.py and listed in the stress_wake bench. The
+       stress benches run every corner at -40 C and 85 C.
+     - the stress_sequence and stress_temperatures rows at every corner at both temperature ends
+       (least 0.224 and 0.231 V, ss_cold at -40 C, sign-off run of commit 8f85eb4), and the
+       crossing ff_cold_high_vdd in ``make crossings`` (Corner crossings).
+   * - R34
+     - The replica current was 330.6, 354.5 and 363.1 uA at tt and 3.0, 3.3 and 3.6 V. The native
+       follower held XMQ1's drain one Vgs under qgate, so it followed VDDPA while XMQ2 and XMQ3
+       fed fixed levels, and the comment said the branches saw equal Vds.
+     - medium
+     - The mirror XMQ1 to XMQ3 works under three PMOS cascodes XMQ6 to XMQ8 with one gate, qcas,
+       which the native diode XMH4 holds one native Vgs under qgate, so the three mirror drains
+       sit at one level at every supply. The comment says so.
+     - the supply sweep of ``make crossings`` (startup bench at 3.0, 3.3 and 3.6 V at tt,
+       ss_cold, ss_hot, ff_hot and ff_cold_high_vdd, judged against the 3% design target), and
+       the crossings tt_low_vdd, tt_high_vdd and ff_hot_low_vdd (Corner crossings).
+   * - R35
+     - OP1dB at ff_hot_low_vdd over 30 mismatch samples was 13.23 to 14.02 dBm (mean 13.60,
+       sigma 0.26 dB), and ff_hot's mean less three sigma about 13.05 dBm. op1db_mismatch ran at
+       tt only, and the replica current's own sigma was about 3.1% from the 8/2 um reference
+       chain.
+     - high
+     - The fast corners run at a lower density: one third of the replica's width is
+       nfet_01v8_lvt, whose threshold falls further than the unit's from ss to ff, and XMP4 has 24
+       fingers against XMO3's 16. The reference loop, its mirror, cascodes, follower and kick are
+       twelve times the width their current needs, at the same densities. op1db_mismatch samples
+       every locked corner, and a project row holds the replica's sigma over mean at 1.5%.
+     - op1db_mismatch at tt, ss_cold, ss_hot and ff_hot (least sample 13.77 dBm at ss_hot; mean
+       less three sigma 16.74, 14.99, 13.54 and 16.29 dBm, from the tone figures of the sign-off
+       run of commit 8f85eb4), replica_mismatch at the same corners (0.77 to 1.34%), and the tone
+       bench over 30 samples at ff_hot_low_vdd in ``make crossings`` (Corner crossings).
+   * - R36
+     - Low mode is an attenuator (0.37 dB at tt, -1.78 dB at ss_hot_rc_low), because one unit of
+       seven drives the shared load line, and medium mode beats high mode in PAE by under 2 times.
+     - high
+     - Not built yet: the mode-set bias, the per-mode model and the per-mode table of the
+       architecture's Modes section.
+     - nothing yet; it stands in ``signoff/pending`` (modes).
+   * - R37
+     - Checked, holds: with the compensation pfets replaced by linear MIMs of their quiescent
+       capacitance, the gate's AM-PM went from -0.78 to +1.33 degrees at tt, so the pfets do what
+       their comments say.
+     - none (checked)
+     - No change.
+     - the tone bench's ``am_pm_gate_deg`` at every corner (-0.86 to -1.75 degrees, sign-off run
+       of commit 8f85eb4).
+   * - R41
+     - Raising the reference chain's gate area 4.3 times alone, for 1.5% sigma, put four times the
+       capacitance on tgate under the same charging current, and a copy settled in about 1000 ns at
+       ss_hot against the 300 ns row.
+     - high
+     - The chain is twelve times wider at the same densities, so its current rises with its area
+       (1.97 mA from VDDPA at tt, inside the quiescent row). XCD sits across the follower (qdrn to
+       qgate), which cuts the loop's recovery from the kick, and XMS11 ends the kick with qdrn near
+       its working level.
+     - the startup row at every corner (104 to 181 ns, sign-off run of commit 8f85eb4), the
+       wakeup row, and the startup bench at every crossing and supply end of ``make crossings``
+       (Corner crossings).

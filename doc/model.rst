@@ -127,10 +127,10 @@ Limits of the estimate
 Figures
 -------
 
-Every figure below is from the model bench in the ``signoff run signoff/pa.toml`` of ``.ci/run`` on
-commit 098805c, with the core extracted as in ``make extract``. EVM, mask margin and ACPR are from
-the model. The agreement and deviation figures compare the model with the transistors of the same
-run. The bench time is wall time with other benches running beside it.
+Every figure below is from the model bench in the ``make signoff`` run on commit 8f85eb4, with the
+core extracted as in ``make extract``. EVM, mask margin and ACPR are from the model. The agreement
+and deviation figures compare the model with the transistors of the same run. The bench time is
+wall time with other benches running beside it.
 
 .. list-table::
    :header-rows: 1
@@ -143,93 +143,94 @@ run. The bench time is wall time with other benches running beside it.
      - ff_hot
    * - ``evm_pct``, 3 dBm
      - at most 2.51%
-     - 1.18%
-     - 1.46%
-     - 1.91%
-     - 1.31%
+     - 1.38%
+     - 1.33%
+     - 1.92%
+     - 1.62%
    * - ``evm_limited_pout_dbm``
      -
-     - 9.04 dBm
-     - 8.81 dBm
-     - 5.94 dBm
-     - 7.78 dBm
+     - 9.86 dBm
+     - 9.67 dBm
+     - 5.91 dBm
+     - 9.79 dBm
    * - ``mask_margin_db``, 41 MHz, 12 dBm
      - at least 0 dB
-     - 4.46 dB
-     - 4.62 dB
-     - 3.93 dB
-     - 4.38 dB
+     - 5.32 dB
+     - 5.15 dB
+     - 3.95 dB
+     - 5.65 dB
    * - ``acpr_dbc``, 12 dBm
      -
-     - -29.27 dBc
-     - -29.42 dBc
-     - -28.70 dBc
-     - -29.18 dBc
+     - -29.81 dBc
+     - -29.88 dBc
+     - -28.71 dBc
+     - -30.09 dBc
    * - ``op1db_err_db``
      - at most 0.5 dB
-     - 0.169 dB
-     - 0.179 dB
-     - 0.125 dB
-     - 0.006 dB
+     - 0.097 dB
+     - 0.225 dB
+     - 0.092 dB
+     - 0.160 dB
    * - ``gcomp_err_db``
      - at most 0.5 dB
      - 0.003 dB
-     - 0.005 dB
-     - 0.007 dB
+     - 0.003 dB
      - 0.008 dB
+     - 0.006 dB
    * - largest point deviation, gain
      - 0.2 dB
+     - 0.013 dB
+     - 0.020 dB
      - 0.011 dB
-     - 0.010 dB
-     - 0.009 dB
-     - 0.003 dB
+     - 0.007 dB
    * - largest point deviation, phase
      - 2 degrees
-     - 0.35
-     - 0.51
-     - 0.42
-     - 0.28
+     - 0.34
+     - 0.78
+     - 0.38
+     - 0.30
    * - model OP1dB
      -
-     - 15.63 dBm
-     - 15.04 dBm
-     - 14.89 dBm
-     - 14.15 dBm
+     - 17.13 dBm
+     - 16.18 dBm
+     - 14.95 dBm
+     - 16.97 dBm
    * - small-signal gain (-20 dBm)
      -
-     - 17.03 dB
-     - 17.72 dB
-     - 15.30 dB
-     - 16.04 dB
+     - 15.51 dB
+     - 17.05 dB
+     - 15.27 dB
+     - 14.14 dB
    * - output noise
      -
-     - -152.3 dBm/Hz
-     - -152.9 dBm/Hz
+     - -153.6 dBm/Hz
+     - -153.5 dBm/Hz
      - -153.0 dBm/Hz
-     - -152.3 dBm/Hz
+     - -153.9 dBm/Hz
    * - bench time, one ngspice thread
      -
-     - 124 s
-     - 115 s
-     - 98 s
-     - 104 s
+     - 204 s
+     - 182 s
+     - 145 s
+     - 188 s
 
-The largest op1db_err_db (0.18 dB at ss_cold) is mostly the linear reading of the transistors' 2 dB
-check points, because the held tone at the same drive agrees within 0.01 dB.
+The largest op1db_err_db (0.22 dB at ss_cold) is mostly the linear reading of the transistors' 2 dB
+check points, because the held tone at the model's IP1dB agrees within 0.01 dB.
 
-EVM meets the specification's 2.51% at every corner, 1.91% at ss_hot. AM-PM had set it on the first
+EVM meets the specification's 2.51% at every corner, 1.92% at ss_hot. AM-PM had set it on the first
 core (2.59% at tt and 5.32% at ss_hot on commit ef1aa79), and the cuts that brought it down are in
 Design failures (section EVM missed from the cascodes' AM-PM) and the design notes. The mask stretch
 row is met at every corner, by 3.9 dB at the least. The EVM-limited output power stays under the
-8 dBm design target at ss_hot (5.9 dBm) and ff_hot (7.8 dBm).
+8 dBm design target at ss_hot (5.9 dBm).
 
-The planted fault
------------------
+The planted faults
+------------------
 
 The [[fault]] feed_coil_unit writes the drain feed coils of pa_match_out in microhenries where
-nanohenries are meant (tests/faults/feed_coil_unit.patch, 2.2u for 2.2n since the network was
-retuned), and its row is model_gain. In the ``.ci/run`` named above the model bench on the patched
-copy gave:
+nanohenries are meant (tests/faults/feed_coil_unit.patch, 2.2u for 2.2n), and its row is
+model_gain. The fault feed_coil_decimal drops the same coils' decimal point (22n for 2.2n), and its
+row is evm. In the ``make signoff`` run on commit 8f85eb4 the model bench on the patched copies
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -239,37 +240,32 @@ copy gave:
      - ss_cold
      - ss_hot
      - ff_hot
-   * - ``gcomp_err_db``
-     - 0.506 dB
-     - 0.329 dB
-     - 0.436 dB
-     - 0.238 dB
-   * - ``op1db_err_db``
-     - 0.222 dB
-     - 0.191 dB
-     - 0.104 dB
-     - 0.055 dB
-   * - ``evm_pct``
-     - 3.84%
-     - 3.51%
-     - 4.88%
-     - not measured, 0.0008% of the signal above the sweep
+   * - feed_coil_unit, ``gcomp_err_db``
+     - 1.455 dB
+     - 0.674 dB
+     - 0.495 dB
+     - 0.891 dB
+   * - feed_coil_unit, ``evm_pct``
+     - 3.69%
+     - 3.19%
+     - 4.87%
+     - 3.86%
+   * - feed_coil_decimal, ``evm_pct``
+     - 4.11%
+     - 2.68%
+     - 4.01%
+     - 4.37%
 
-The fault is caught, but only at tt and by 0.006 dB over the row's 0.5 dB, where the first core
-gave 1.07 to 1.98 dB at every corner. The higher bias of the transistor reference shrinks the
-drain current's change with drive, and with it the memory that the fault plants. The thin margin
-stands in ``signoff/pending`` (feed_coil_unit_margin). A second fault, feed_coil_decimal, drops the
-same coils' decimal point (22n for 2.2n), and its row is evm. In the ``.ci/run`` of commit f496826
-the patched copy gave 2.84% at tt, 2.45% at ss_cold, 4.01% at ss_hot and 3.31% at ff_hot, and the
-fault was caught.
+Both are caught: feed_coil_unit past the row's 0.5 dB at tt, ss_cold and ff_hot, and
+feed_coil_decimal past the 2.51% EVM row at every corner. The unit fault plants memory, which the
+held tone at the model's IP1dB shows; on commit 098805c it gave 0.506 dB at tt alone. The decimal
+fault cuts the gain to 3.7 to 7.9 dB. With the earlier +10 dBm sweep, its fit at ff_hot never fell
+1 dB, so the bench ended without figures and signoff counted the evm row as not measured rather
+than failed (``make signoff`` on commit 8dc1c83); with the model's OP1dB left out, 0.0008% of the
+EVM signal still lay above the sweep there (a patched copy). The sweep now reaches +12 dBm.
 
-Both faults were run again when the model bench took the tone bench's fit of the fundamental
-(commit 8fa36a4), with ``signoff sim signoff/pa.toml model --corner C -j 1`` on a patched copy at
-each corner. feed_coil_unit gave gcomp_err_db of 0.5060, 0.3287, 0.4363 and 0.2385 dB at tt,
-ss_cold, ss_hot and ff_hot, so it is still caught at tt alone, and feed_coil_decimal gave EVM of
-2.837, 2.456, 4.010 and 3.311%, still past the row at tt, ss_hot and ff_hot. The same runs on
-commit 8542206, with the model bench's own fit, gave 0.5064, 0.3285, 0.4360 and 0.2380 dB and
-2.836, 2.455, 4.007 and 3.308%.
+Earlier runs of the faults
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On commit ef1aa79, with the first network (2.42u for 2.42n) and ``signoff run signoff/pa.toml
 --only faults -j 3``, the patched copy gave:

@@ -1,7 +1,7 @@
 .subckt pa_unit outp outn gp gn cg vss
 
 * INPUT PAIR
-XM1P midp gp vss vss sky130_fd_pr__nfet_01v8 W=54 L=0.15 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ 54 um for 20 uA/um in the gm/ID sizing (11.6 mS, fT 45 GHz), vbias 0.81 V at tt (tone bench operating point)
+XM1P midp gp vss vss sky130_fd_pr__nfet_01v8 W=54 L=0.15 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ 54 um from the gm/ID sizing at 20 uA/um (11.6 mS, fT 45 GHz); the reference runs it at 16.2 uA/um, vbias 0.79 V at tt (core and idle benches)
 XM1N midn gn vss vss sky130_fd_pr__nfet_01v8 W=54 L=0.15 nf=9 ad=8.7 as=8.7 pd=62.9 ps=62.9
 
 * CASCODES

@@ -63,7 +63,7 @@ def by_corner(row, entries):
     """Worst value at each corner name, over its temperatures and mismatch samples."""
     corners = {}
     for where, value in entries:
-        corner = where.split()[0]
+        corner = where.split()[0].rstrip(",")  # "ss_cold, sigma/mean of 30 samples" for a statistic
         corners.setdefault(corner, []).append(value)
     return {corner: worst(row, found) for corner, found in corners.items()}
 
@@ -160,7 +160,7 @@ def main(argv=None):
         values = read_values(args.values)
         lines = [MARKER, "", "Figures", "-------", "",
                  f"Every figure below is from {args.run}. A cell gives the worst value at that "
-                 "corner over its temperatures and, at tt, over the mismatch samples where the row "
+                 "corner over its temperatures and over the mismatch samples where the row "
                  "asks for them. An empty cell is a corner that the row does not name.", ""]
         lines += table(rows, values)
         if args.readme:

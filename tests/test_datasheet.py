@@ -137,3 +137,11 @@ def test_readme_without_markers_fails_and_writes_nothing(tmp_path, monkeypatch):
     assert datasheet.main(["--config", str(tmp_path / "pa.toml"), "--values", str(tmp_path / "values.csv"),
                            "--run", "r", "--doc", str(tmp_path / "sheet.rst"),
                            "--readme", str(tmp_path / "README.md")]) == 1
+
+
+def test_a_statistic_row_reads_its_corner_before_the_comma(tmp_path):
+    statistic = VALUES + ('evm,"ss_cold, sigma/mean of 30 samples",1.2,,schematic\n'
+                          'evm,"tt, sigma/mean of 30 samples",0.9,,schematic\n')
+    assert build(tmp_path, statistic) == 0
+    assert entries((tmp_path / "sheet.rst").read_text(), "evm")[2:4] == ["0.9", "1.2"]
+    assert build(tmp_path, statistic.replace('"ss_cold,', '"sf_cold,')) == 1
