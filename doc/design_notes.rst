@@ -150,9 +150,9 @@ The vcomp generator
 vcomp biases the gate compensation. A thin pfet diode (XMD1, L 0.5 um like the compensation pfets,
 0.03 uA/um) on a thin nfet diode (XMD2, 0.3 uA/um), fed with Iref/2, sits about 0.1 V under Vtn +
 abs(Vtp) and follows the corner: 1.424 V at tt, 1.681 V at ss_cold, 1.287 V at ss_hot and 1.203 V at
-ff_hot (operating point of pa_bias alone in a scratch deck, commit 8dc1c83). That keeps the pfets' inversion edge just under
-the quiescent gate, where their capacitance rise with drive is largest and least sensitive to vcomp.
-bias_en low clamps vcomp to vss.
+ff_hot (operating point of pa_bias alone in a scratch deck, commit 8dc1c83). That keeps the pfets'
+inversion edge just under the quiescent gate, where their capacitance rise with drive is largest
+and least sensitive to vcomp. bias_en low clamps vcomp to vss.
 
 pa_match_in
 -----------
@@ -225,9 +225,9 @@ ungated branch of the clock tree keeps toggling in power-down, so it is built fr
 latency balancing across the gate and no dummy loads (Design failures, section Sequencer clock
 tree in power-down). The idle bench simulates the flow's final netlist in the kit's transistor-level
 cells on VDD18, with its clock running through the power-down window, pd high and rst_n released,
-so ``idle.ipd_ua`` counts the sequencer: 5.69 uA at ff_hot in the sign-off run (0.96 uA without it, Design failures,
-section Native follower leakage in power-down). The routed wiring is not in that netlist and stands
-in ``signoff/pending``. The idle bench takes about 3.5 minutes a corner.
+so ``idle.ipd_ua`` counts the sequencer: 5.69 uA at ff_hot in the sign-off run (0.96 uA without
+it, Design failures, section Native follower leakage in power-down). The routed wiring is not in
+that netlist and stands in ``signoff/pending``. The idle bench takes about 3.5 minutes a corner.
 
 Linearity at sign-off
 ---------------------
