@@ -10,7 +10,7 @@ import numpy as np
 from pa import ofdm
 from pa.model import Model, ModelError, amplitude_of, bisect, drive_for_output, write_sweep
 from pa.raw import RawError, read_raw
-from pa.rf import MeasureError, compression_point, fundamental
+from pa.rf import MeasureError, NoCompression, compression_point, fundamental
 
 F0 = 2.45e9
 SOURCE_OHM = 100.0                          # differential, and so is the load
@@ -343,11 +343,10 @@ def deviations(model, drive, gain_db, phase_deg, swept):
 
     # A sweep that never compresses leaves the transistor OP1dB unprinted, so that signoff reports
     # the OP1dB agreement as not measured while EVM and the other figures still count.
-    if np.min(gain_db[:swept]) > gain_db[0] - 1.0:
-        print("model: transistor OP1dB not measured: the check sweep's gain never falls 1.0 dB below "
-              "its first point", file=sys.stderr)
-    else:
+    try:
         figures["transistor_op1db_dbm"], _, _, _ = compression_point(drive[:swept], drive[:swept] + gain_db[:swept])
+    except NoCompression as error:
+        print(f"model: transistor OP1dB not measured: the check sweep's {error}", file=sys.stderr)
     return figures
 
 

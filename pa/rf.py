@@ -10,6 +10,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NoCompression(MeasureError):
+    pass
+
+
 def print_figures(tool, compute):
     """Print `name = value` lines, or the reason on stderr and a failing exit code."""
     try:
@@ -133,7 +137,7 @@ def compression_point(pin_dbm, pout_dbm, drop_db=1.0):
     target = gain[0] - drop_db
     below = np.nonzero(gain <= target)[0]
     if below.size == 0:
-        raise MeasureError(f"gain never falls {drop_db} dB below small signal")
+        raise NoCompression(f"gain never falls {drop_db} dB below small signal")
     k = below[0]
     if k == 0:
         raise MeasureError("compressed at the lowest drive")
