@@ -9,7 +9,7 @@ Vvddpa vddpa 0 {vdd}
 Vvdd18 vdd18 0 {vdd_logic}
 
 * BIAS FROM THE MACRO'S OWN REFERENCE
-xbias vdd18 vdd18 vdd18 vddpa vbias vcas vcomp 0 pa_bias
+xbias vdd18 vdd18 vdd18 vddpa vbias cg2 cg4 vcas vcomp 0 pa_bias
 XCV vbias 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * GATE FEEDS, AS IN PA_MATCH_IN, WITH A DIFFERENTIAL DRIVE
@@ -21,7 +21,7 @@ XRBN gn driven 0 sky130_fd_pr__res_high_po w=5.73 l=2.07
 * DRAINS HELD AT VDDPA THROUGH AMMETERS, ALL CELLS ON
 Vip vddpa outp 0
 Vin vddpa outn 0
-xcore outp outn gp gn vdd18 vdd18 vdd18 vcas vdd18 vddpa 0 pa_core
+xcore outp outn gp gn vdd18 vdd18 vdd18 cg2 cg4 vcas vdd18 vddpa 0 pa_core
 
 .control
 op

@@ -28,12 +28,14 @@ Iprobe_threshold 0 nsense_threshold dc 0 ac 0
 
 .control
 save v(qsense_transistor) v(qforce_transistor) i(vprobe_transistor) v(nsense_threshold) v(nforce_threshold) i(vprobe_threshold)
-save @m.xtransistor.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xtransistor.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xtransistor.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xtransistor.xref.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xtransistor.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * OPERATING POINT
 op
 let iref_ua = @m.xtransistor.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
-let iref_replica_ua = @m.xtransistor.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e6
+* With every cell on, the replica current is the sum of both cascodes.
+let iref_replica_ua = (@m.xtransistor.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xtransistor.xref.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e6
 echo "iref_ua = $&iref_ua"
 echo "iref_replica_ua = $&iref_replica_ua"
 

@@ -43,14 +43,16 @@ Rln_slow rfoutn_slow 0 50
 save v(bias_en) v(cas_en) v(cell_en) v(xdut.vcas) v(bias_en_slow) v(cas_en_slow) v(xslow.vcas)
 save @m.xdut.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xslow.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
 save @m.xdut.xbias.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xslow.xbias.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xdut.xbias.xref.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xslow.xbias.xref.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 0.2n 12.5u 0 2n
 
 * Reference current is the drain current of XMN2, the branch through the
-* resistor, and the replica current that of its cascode XMC1.
+* resistor, and the replica current that of its cascodes XMC1 and XMC2.
 let iref = @m.xdut.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
 let iref_slow = @m.xslow.xbias.xref.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
-let ireplica = @m.xdut.xbias.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id]
-let ireplica_slow = @m.xslow.xbias.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ireplica = @m.xdut.xbias.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xdut.xbias.xref.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ireplica_slow = @m.xslow.xbias.xref.xmc1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xslow.xbias.xref.xmc2.msky130_fd_pr__nfet_g5v0d10v5[id]
+settype current ireplica ireplica_slow
 let vcas = v(xdut.vcas)
 let vcas_slow = v(xslow.vcas)
 write startup.raw bias_en cas_en cell_en vcas iref ireplica bias_en_slow cas_en_slow vcas_slow iref_slow ireplica_slow

@@ -59,7 +59,7 @@ xdut rfinp rfinn rfoutp rfoutn bias_en cas_en en1 en2 en4 vdd18 vddpa 0 pa_top
 * xu4a.midp is the schematic's name for a cascode source node and xu4a_midp the
 * flat name that Magic's extraction gives the same net, so both are saved.
 save v(rfinn) v(rfinp) v(rfoutn) v(rfoutp) v(vddpa) v(xdut.gn) v(xdut.gp) v(xdut.outn) v(xdut.outp)
-+ v(xdut.vbias) v(xdut.vcas) v(xdut.xbias.pgate) v(xdut.xbias.ngate) v(xdut.xbias.xref.rmid)
++ v(xdut.vbias) v(xdut.vcas) v(xdut.xbias.pgate) v(xdut.xbias.ngate) v(xdut.xbias.xref.rmid) v(xdut.xbias.xref.rmid2)
 + v(xdut.xbias.xref.agate) v(xdut.xbias.xref.adrn) v(xdut.xbias.xref.asrc) v(xdut.xbias.xref.tgate)
 + v(xdut.xbias.xref.tmid) v(xdut.xbias.xref.hmid) v(xdut.xbias.xref.odrn) v(xdut.xbias.xref.smid)
 + v(xdut.xbias.xref.qdrn) v(xdut.xbias.qgate)

@@ -1,4 +1,4 @@
-.subckt pa_core outp outn gp gn en1 en2 en4 vcas vdd18 vddpa vss
+.subckt pa_core outp outn gp gn en1 en2 en4 cg2 cg4 vcas vdd18 vddpa vss
 
 * ENABLE DRIVERS
 xen1 en1 vdd18 vddpa vcas cg1 vss pa_enable

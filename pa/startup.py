@@ -52,18 +52,23 @@ def measure(plot, tail=100e-9, hold=20e-9):
     figures = {}
 
     # threshold reference (vcas) and transistor reference (vbias replica), judged until cas_en
+    # The replica's scale follows the cells, so both currents are judged against the value held
+    # before the cells switch on, and the printed current is the one at the end, in high mode.
     settles = []
-    for suffix in ("", "_slow"):
+    cells_on = logic_edge(time, plot.vector("cell_en"))
+    for suffix, held in (("", cells_on), ("_slow", end)):
         edge = logic_edge(time, plot.vector("bias_en" + suffix))
         cas_edge = logic_edge(time, plot.vector("cas_en" + suffix))
+        if held - tail < cas_edge:
+            raise MeasureError(f"the bias{suffix} is not held for {tail * 1e9:.0f} ns after cas_en")
         for name, current in (("iref", "iref"), ("iref_replica", "ireplica")):
             signal = plot.vector(f"i({current}{suffix})")
-            final = window_mean(time, signal, end - tail, end)
+            final = window_mean(time, signal, held - tail, held)
             try:
                 settles.append(settle_time(time, signal, edge, final, 0.02, stop=cas_edge))
             except MeasureError as error:
                 raise MeasureError(f"{name}{suffix} has not settled when cas_en rises: {error}") from None
-            figures[f"{name}{suffix}_ua"] = final * 1e6
+            figures[f"{name}{suffix}_ua"] = window_mean(time, signal, end - tail, end) * 1e6
     figures["settle_ns"] = max(settles) * 1e9
 
     # vcas settle, with the cells off (slow case) and before the cells switch on

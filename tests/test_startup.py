@@ -21,7 +21,7 @@ def settling(at, final, tau):
 
 
 def startup_raw(path, tau_ref=20e-9, tau_ref_slow=40e-9, tau_cas=10e-9, tau_cas_slow=5e-9,
-                dip=0.03, tau_dip=20e-9, drop=None, bias_en=None, tau_rep=30e-9, tau_rep_slow=25e-9):
+                dip=0.03, tau_dip=20e-9, drop=None, bias_en=None, tau_rep=30e-9, tau_rep_slow=25e-9, step_up=0.0):
     bias, cas, cells = 0.2e-6, 0.5e-6, 0.65e-6
     bias_slow, cas_slow = 1.0e-6, 1.3e-6
     vcas = settling(cas, VCAS, tau_cas)
@@ -33,7 +33,7 @@ def startup_raw(path, tau_ref=20e-9, tau_ref_slow=40e-9, tau_cas=10e-9, tau_cas_
         "v(cell_en)": step(cells),
         "v(vcas)": vcas,
         "i(iref)": settling(bias, IREF, tau_ref),
-        "i(ireplica)": settling(bias, IREPLICA, tau_rep),
+        "i(ireplica)": settling(bias, IREPLICA, tau_rep) + settling(cells, step_up * IREPLICA, 5e-9),
         "v(bias_en_slow)": step(bias_slow),
         "v(cas_en_slow)": step(cas_slow),
         "v(vcas_slow)": settling(cas_slow, VCAS, tau_cas_slow),
@@ -65,12 +65,25 @@ def test_known_settling(tmp_path, capsys):
 
 
 def test_slow_replica_sets_the_settling_either_case(tmp_path, capsys):
-    # 2% after tau ln 50: 60 ns of replica against 40 ns of reference, in either case.
-    for tau_rep, tau_rep_slow in ((60e-9, 25e-9), (25e-9, 60e-9)):
+    # 2% after tau ln 50: 60 ns of replica against 40 ns of reference, in either case. Before the
+    # cells switch on, the 60 ns replica is judged against its mean over the last 100 ns, which
+    # still lies 0.14% under its final value.
+    held = 1 - 0.6 * (np.exp(-350 / 60) - np.exp(-450 / 60))
+    expected = {(60e-9, 25e-9): -60 * np.log(1 - 0.98 * held), (25e-9, 60e-9): 60 * np.log(50)}
+    for (tau_rep, tau_rep_slow), settle_ns in expected.items():
         startup_raw(tmp_path / "a.raw", tau_rep=tau_rep, tau_rep_slow=tau_rep_slow)
         code, figures = figures_of(tmp_path / "a.raw", capsys)
         assert code == 0
-        assert figures["settle_ns"] == pytest.approx(60 * np.log(50), abs=0.3)
+        assert figures["settle_ns"] == pytest.approx(settle_ns, abs=0.3)
+
+
+def test_replica_scaled_by_the_cells_is_judged_before_them(tmp_path, capsys):
+    # The replica takes 1.5 times its current once every cell is on, as the mode scale does.
+    startup_raw(tmp_path / "a.raw", step_up=0.5)
+    code, figures = figures_of(tmp_path / "a.raw", capsys)
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(40 * np.log(50), abs=0.3)
+    assert figures["iref_replica_ua"] == pytest.approx(450, rel=1e-3)
 
 
 def test_replica_unsettled_at_cas_en_fails(tmp_path, capsys):
