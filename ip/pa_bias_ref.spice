@@ -146,16 +146,16 @@ XMR4 rmid vbias vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0
 * MODE SCALE
 * The mode sets the units' density through the cells' own cascode gates, so
 * the bias ramps with cg and never ahead of it. XMC2 and its pair add twice
-* the replica's width as cg2 rises, and XMW1 and XMW2 add 7 fingers of
-* current each once cg2 and cg4 pass vbias by a native threshold. Low mode
-* runs 22 mirror fingers into 9 um of replica, medium 29 into 27 um and high
-* 36 into 27 um, so 1.83, 0.81 and 1 times high mode's density.
+* the replica's width as cg2 rises, and XMW1 and XMW2 add 10 and 4 fingers
+* of current once cg2 and cg4 pass vbias by a native threshold. Low mode
+* runs 22 mirror fingers into 9 um of replica, medium 32 into 27 um and high
+* 36 into 27 um, so 1.83, 0.89 and 1 times high mode's density.
 XMC2 vbias cg2 rmid2 vss sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ twice XMC1
 XMR1B rmid2 vbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ twice XMR1
 XMR4B rmid2 vbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ twice XMR4
-XMP7 imed ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=28 L=4 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMP7 imed ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 XMW1 imed cg2 vbias vss sky130_fd_pr__nfet_05v0_nvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMP8 ihigh ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=28 L=4 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMP8 ihigh ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMW2 ihigh cg4 vbias vss sky130_fd_pr__nfet_05v0_nvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMN4 vbias benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
