@@ -20,13 +20,20 @@ Rloadp rfoutp 0 50
 Rloadn rfoutn 0 50
 
 * SEQUENCER STIMULUS
-* mode 10 to 01 raises bit 0 just before a clock edge and drops bit 1 30 ns
-* later, so the synchronised bus holds 11 for two samples.
+* After the wake-up in high mode the bus steps 11 10 01 11 01 10 11. Every
+* first bit changes 2.5 ns before a clock edge. In 10 to 01 bit 1 drops 30 ns
+* after bit 0 rises, and in 01 to 10 bit 1 rises 30 ns after bit 0 drops, so
+* the synchronised bus holds 11 and then 00 for two samples. A mode is held
+* 275 ns when cells turn off (325 ns through 11) and 475 ns when they turn on
+* (525 ns through 00), which leaves at least 18 ns between 0.01 dB settling and
+* the 100 ns settled window at the four corners.
 Vclk clk_src 0 pulse(0 {vdd_logic} 12.5n 100p 100p 12.4n 25n)
 Vrst rst 0 pwl(0 0 50n 0 50.1n {vdd_logic})
 Vpd pd 0 pwl(0 {vdd_logic} 300n {vdd_logic} 300.1n 0)
-Vmode0 mode0 0 pwl(0 {vdd_logic} 1300n {vdd_logic} 1300.1n 0 1860n 0 1860.1n {vdd_logic})
-Vmode1 mode1 0 pwl(0 {vdd_logic} 1890n {vdd_logic} 1890.1n 0)
+Vmode0 mode0 0 pwl(0 {vdd_logic} 1185n {vdd_logic} 1185.1n 0 1460n 0 1460.1n {vdd_logic}
++ 2535n {vdd_logic} 2535.1n 0 3060n 0 3060.1n {vdd_logic})
+Vmode1 mode1 0 pwl(0 {vdd_logic} 1490n {vdd_logic} 1490.1n 0 1785n 0 1785.1n {vdd_logic}
++ 2260n {vdd_logic} 2260.1n 0 2565n 0 2565.1n {vdd_logic})
 
 * SEQUENCER INPUT BUFFERS
 xclkbuf clk_src 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__buf_2
@@ -55,7 +62,7 @@ xdut rfinp rfinn rfoutp rfoutn bias_en cas_en en1 en2 en4 vdd18 vddpa 0 pa_top
 
 .control
 save v(srcp) v(srcn) v(rfoutp) v(rfoutn) v(pd) v(mode0) v(mode1) v(en4)
-tran 25p 2500n 0 25p
+tran 25p 3535n 0 25p
 write wake.raw
 .endc
 .end
