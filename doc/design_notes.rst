@@ -218,6 +218,64 @@ reference model of the sequence and of the gated clock, output by output at ever
 reset test starts six copies from power-up. Both are zero-delay logic simulations. The analog
 benches co-simulate it in d_cosim.
 
+The wake bench co-simulates pa_seq with the macro, driven by a tone of -20 dBm available. After
+the wake-up in high mode it steps the mode bus through the six changes between the active modes,
+in the order 11, 10, 01, 11, 01, 10, 11. On the two-bit steps the bits change 30 ns apart, the
+first one 2.5 ns before a clock edge, so the synchronised bus holds 11 for two samples on the way
+from 10 to 01 and 00 on the way from 01 to 10. The post script finds the steps from the mode bits.
+For each step it takes the gain in windows of four carrier periods, from the first bit change to
+the new mode's 100 ns settled window, and the row mode_step_gain bounds how far that trace leaves
+the band between the two settled gains. The row is there to catch a bias that switches ahead of
+the cg ramp, which would run the units at the wrong current density for most of a step.
+
+Each mode is held long enough for the filter, the cg ramp and 0.01 dB settling before its settled
+window. At ss_hot the gain settles within 157 ns of the first bit change when cells turn off
+(199 ns through 11) and within 351 ns when they turn on (387 ns through 00). The bench runs
+3535 ns, which takes 6 to 8 minutes a corner on one thread.
+
+Every excursion is a short dip below the lower gain. When a cell's cg falls the gain briefly
+undershoots, and when a cg ramp starts the gain first falls before it rises. The table gives the
+excursion of each step in dB (signoff sim of the wake bench on commit 9b2cc0d, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 11 to 10
+     - 0.23
+     - 0.24
+     - 0.28
+     - 0.23
+   * - 10 to 01 through 11
+     - 0.13
+     - 0.11
+     - 0.19
+     - 0.13
+   * - 01 to 11
+     - 0.43
+     - 0.62
+     - 0.41
+     - 0.51
+   * - 11 to 01
+     - 0.43
+     - 0.44
+     - 0.55
+     - 0.39
+   * - 01 to 10 through 00
+     - 0.16
+     - 0.22
+     - 0.15
+     - 0.21
+   * - 10 to 11
+     - 0.11
+     - 0.24
+     - 0.12
+     - 0.15
+
 The flow (flow/) takes rtl/pa_seq.sv through the stock OpenROAD flow for sky130hd with the slow (ss,
 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a 25 ns clock and a 5% derate, in about
 three minutes. The

@@ -118,7 +118,9 @@ Findings
        enable during that step) is held under 0.5 V by the project row mode_glitch of signoff/pa.toml at every corner.
        The row seq_bench steps between 01 and 10 and between 00 and 11 with either bit first and
        the intermediate code held for one, two and three samples, and fails if the code held for
-       one or two samples ever reaches cell_en.
+       one or two samples ever reaches cell_en. The wake bench also steps from 01 to 10 through
+       00 on the transistors, where a cell that turned off would leave the band that the row
+       mode_step_gain holds the gain to.
    * - R12
      - A Rapp AM-AM curve cannot expand. Class-AB gain that rises 1 dB before it compresses gives
        about 3% EVM at 3 dBm, while a Rapp fit to the same OP1dB reports well under 2.51% and both
