@@ -9,6 +9,9 @@ class ModelError(ValueError):
 # A complex envelope x is scaled so that |x|^2 is the power of the carrier it stands for, in W:
 # the available power at the input and the delivered power at the output.
 
+NEPER_DB = np.log(10.0) / 10.0            # 10^(dB / 10) = exp(NEPER_DB dB)
+
+
 def power_dbm(amplitude):
     return 10.0 * np.log10(np.square(np.abs(amplitude)) / 1e-3)
 
@@ -46,14 +49,16 @@ class Spline:
         curvature[1:-1] = np.linalg.solve(system, 6.0 * np.diff(slope))
         self.x, self.y, self.h, self.m = x, y, h, curvature
 
+        # Each interval as a cubic in the distance from its left point, for evaluation by Horner's rule
+        self.linear = slope - h * (2.0 * curvature[:-1] + curvature[1:]) / 6.0
+        self.square = curvature[:-1] / 2.0
+        self.cube = np.diff(curvature) / (6.0 * h)
+
     def __call__(self, at):
         at = np.asarray(at, dtype=float)
         i = np.clip(np.searchsorted(self.x, at) - 1, 0, self.x.size - 2)
-        h = self.h[i]
-        a = (self.x[i + 1] - at) / h
-        b = (at - self.x[i]) / h
-        return (a * self.y[i] + b * self.y[i + 1]
-                + ((a ** 3 - a) * self.m[i] + (b ** 3 - b) * self.m[i + 1]) * h * h / 6.0)
+        t = at - self.x[i]
+        return ((self.cube[i] * t + self.square[i]) * t + self.linear[i]) * t + self.y[i]
 
 
 class Model:
@@ -64,9 +69,11 @@ class Model:
     before compression is kept. Below the lowest point G is the lowest point's gain. Above the
     highest point the output amplitude and phase are held at the highest point's, as at
     saturation. n is white complex Gaussian noise of one-sided density noise_w_hz at the output.
+    The supply power, where the sweep gives it, is a third spline against P, held at the lowest
+    point's value below the sweep and at the highest point's above it.
     """
 
-    def __init__(self, drive_dbm, gain_db, phase_deg, noise_w_hz=0.0):
+    def __init__(self, drive_dbm, gain_db, phase_deg, noise_w_hz=0.0, supply_mw=None):
         drive = np.asarray(drive_dbm, dtype=float)
         gain = np.asarray(gain_db, dtype=float)
         phase = np.asarray(phase_deg, dtype=float)
@@ -86,6 +93,16 @@ class Model:
         self.noise_w_hz = float(noise_w_hz)
         self.am_am = Spline(drive, gain)
         self.am_pm = Spline(drive, self.phase_deg)
+        self.supply_mw = None
+        self.supply_curve = None
+        if supply_mw is not None:
+            supply = np.asarray(supply_mw, dtype=float)
+            if supply.size != drive.size:
+                raise ModelError("the supply must have one value per swept point")
+            if not np.all(np.isfinite(supply)) or np.any(supply <= 0):
+                raise ModelError("a swept supply power is not finite and positive")
+            self.supply_mw = supply
+            self.supply_curve = Spline(drive, supply)
 
     @property
     def small_signal_db(self):
@@ -94,22 +111,35 @@ class Model:
     def curves(self, drive_dbm):
         """Gain (dB) and phase (degrees) at the given drive."""
         drive = np.asarray(drive_dbm, dtype=float)
-        low, high = self.drive_dbm[0], self.drive_dbm[-1]
-        inside = np.clip(drive, low, high)
-        gain = self.am_am(inside)
-        phase = self.am_pm(inside)
+        phase = self.am_pm(np.clip(drive, self.drive_dbm[0], self.drive_dbm[-1]))
+        return self.gain_at(drive), phase
+
+    def gain_at(self, drive_dbm):
+        drive = np.asarray(drive_dbm, dtype=float)
+        high = self.drive_dbm[-1]
+        gain = self.am_am(np.clip(drive, self.drive_dbm[0], high))
 
         # Held output amplitude above the sweep, so the gain falls dB for dB.
-        gain = np.where(drive > high, self.gain_db[-1] - (drive - high), gain)
-        return gain, phase
+        return np.where(drive > high, self.gain_db[-1] - (drive - high), gain)
+
+    def supply_w(self, drive_dbm):
+        """Supply power (W) at the given drive."""
+        if self.supply_curve is None:
+            raise ModelError("the model has no supply curve")
+        drive = np.clip(np.asarray(drive_dbm, dtype=float), self.drive_dbm[0], self.drive_dbm[-1])
+        return 1e-3 * self.supply_curve(drive)
+
+    def drive_of(self, amplitude):
+        """Drive (dBm) of each amplitude, the lowest swept drive where it is zero."""
+        power = np.square(np.abs(np.asarray(amplitude)))
+        drive = np.full(power.shape, self.drive_dbm[0])
+        live = power > 0
+        drive[live] = 10.0 * np.log10(power[live] / 1e-3)
+        return drive
 
     def complex_gain(self, amplitude):
-        amplitude = np.abs(np.asarray(amplitude, dtype=float))
-        drive = np.full(amplitude.shape, self.drive_dbm[0])
-        live = amplitude > 0
-        drive[live] = power_dbm(amplitude[live])
-        gain, phase = self.curves(drive)
-        return 10.0 ** (gain / 20.0) * np.exp(1j * np.radians(phase))
+        gain, phase = self.curves(self.drive_of(amplitude))
+        return np.exp(NEPER_DB / 2.0 * gain + 1j * np.radians(phase))
 
     def amplify(self, envelope, sample_rate, rng=None):
         """Output envelope for an input envelope sampled at sample_rate (Hz)."""
@@ -147,23 +177,124 @@ class Model:
         return drive, drive + gain, gain
 
 
-def drive_for_output(model, envelope, target_dbm, sample_rate, low_db=-60.0, high_db=40.0,
-                     halvings=50):
-    """Scale (dB) of a unit-power envelope that gives target_dbm mean output, noise left out."""
+class OutOfReach(ModelError):
+    pass
+
+
+class Drive:
+    """One envelope scaled through a model's AM-AM, noise left out.
+
+    The envelope is taken to unit mean power, and a scale of S dB makes its mean input S dBm.
+    The mean output rises with the scale, so a safeguarded secant finds the scale of a given
+    mean output in a few evaluations of the gain curve.
+    """
+
+    def __init__(self, model, envelope, low_db=-60.0, high_db=40.0):
+        envelope = np.asarray(envelope, dtype=complex)
+        power = np.square(np.abs(envelope))
+        mean = np.mean(power)
+        if not np.isfinite(mean) or mean <= 0:
+            raise ModelError("the envelope carries no power")
+        self.model = model
+        self.envelope = envelope / np.sqrt(mean)
+        self.power = power / mean
+
+        # Sorted levels make the spline's interval search and lookups run in order.
+        self.live_power = np.sort(self.power[self.power > 0])
+        self.live_level_db = 10.0 * np.log10(self.live_power)
+        self.low_db, self.high_db = low_db, high_db
+        self.evaluations = 0
+        self.scales = {}
+        self._reach = None
+
+    def output_dbm(self, scale_db):
+        self.evaluations += 1
+        gain = self.model.gain_at(self.live_level_db + scale_db)
+        output = np.sum(self.live_power * np.exp(NEPER_DB * gain)) / self.power.size
+        return scale_db + 10.0 * np.log10(output)
+
+    @property
+    def reach_dbm(self):
+        """Mean output at the top of the scale range, the most the search can give."""
+        if self._reach is None:
+            self._reach = self.output_dbm(self.high_db)
+        return self._reach
+
+    def at(self, scale_db):
+        return self.envelope * amplitude_of(scale_db)
+
+    def scale_for(self, target_dbm, tolerance_db=1e-10, iterations=200):
+        """Scale (dB) that gives target_dbm mean output."""
+        target_dbm = float(target_dbm)
+        if target_dbm not in self.scales:
+            self.scales[target_dbm] = self._search(target_dbm, tolerance_db, iterations)
+        return self.scales[target_dbm]
+
+    def _search(self, target_dbm, tolerance_db, iterations):
+        low, high = self.low_db, self.high_db
+        if not self.output_dbm(low) < target_dbm < self.reach_dbm:
+            raise OutOfReach(f"{target_dbm:.2f} dBm mean output lies outside the model's reach "
+                             f"({self.reach_dbm:.2f} dBm)")
+
+        # The first guess takes the small-signal gain and the second a slope of one. A secant
+        # step that leaves the bracket, or three steps that do not halve it, give way to a
+        # bisection, so the search cannot stall in saturation.
+        guess = float(np.clip(target_dbm - self.model.small_signal_db, low, high))
+        last, checked = None, high - low
+        for count in range(1, iterations + 1):
+            error = self.output_dbm(guess) - target_dbm
+            if abs(error) <= tolerance_db:
+                return guess
+            if error < 0:
+                low = guess
+            else:
+                high = guess
+            if high - low <= 1e-12:
+                return 0.5 * (low + high)
+            if last is None:
+                step = guess - error
+            elif error != last[1]:
+                step = guess - error * (guess - last[0]) / (error - last[1])
+            else:
+                step = np.nan
+            if count % 3 == 0:
+                if high - low > 0.5 * checked:
+                    step = np.nan
+                checked = high - low
+            if not low < step < high:
+                step = 0.5 * (low + high)
+            last, guess = (guess, error), float(step)
+        raise ModelError(f"the scale for {target_dbm:.2f} dBm did not settle in {iterations} steps")
+
+    def powers(self, scale_db):
+        return signal_powers(self.model, self.at(scale_db))
+
+
+def drive_for_output(model, envelope, target_dbm, sample_rate=None, low_db=-60.0, high_db=40.0):
+    """Scale (dB) of a unit-power envelope that gives target_dbm mean output, noise left out,
+    and the envelope so scaled."""
+    drive = Drive(model, envelope, low_db, high_db)
+    scale_db = drive.scale_for(target_dbm)
+    return scale_db, drive.at(scale_db)
+
+
+def signal_powers(model, envelope):
+    """Mean input, output and supply power (W) of an envelope through the model.
+
+    Each sample draws the supply power of its own drive, and the output is noise-free.
+    """
     envelope = np.asarray(envelope, dtype=complex)
-    unit = np.sqrt(np.mean(np.abs(envelope) ** 2))
-    if not np.isfinite(unit) or unit <= 0:
-        raise ModelError("the envelope carries no power")
-    quiet = Model(model.drive_dbm, model.gain_db, model.phase_deg)
+    if envelope.size == 0 or not np.all(np.isfinite(envelope)):
+        raise ModelError("the envelope is empty or not finite")
+    power = np.square(np.abs(envelope))
+    drive = model.drive_of(envelope)
+    output = power * 10.0 ** (model.gain_at(drive) / 10.0)
+    return float(np.mean(power)), float(np.mean(output)), float(np.mean(model.supply_w(drive)))
 
-    def output_dbm(scale_db):
-        scaled = envelope / unit * amplitude_of(scale_db)
-        return 10.0 * np.log10(np.mean(np.abs(quiet.amplify(scaled, sample_rate)) ** 2) / 1e-3)
 
-    if not output_dbm(low_db) < target_dbm < output_dbm(high_db):
-        raise ModelError(f"{target_dbm} dBm mean output lies outside the model's reach")
-    scale_db = bisect(lambda scale: output_dbm(scale) < target_dbm, low_db, high_db, halvings)
-    return scale_db, envelope / unit * amplitude_of(scale_db)
+def signal_pae_pct(model, envelope):
+    input_w, output_w, supply_w = signal_powers(model, envelope)
+    return 100.0 * (output_w - input_w) / supply_w
 
 
 def bisect(below, low, high, halvings):
@@ -178,16 +309,20 @@ def bisect(below, low, high, halvings):
 
 
 # SWEEP FILES
-# Columns drive_dbm, gain_db and phase_deg, one row a swept point, and one line
+# Columns drive_dbm, gain_db, phase_deg and supply_mw, one row a swept point, and one line
 # "# noise_w_hz VALUE" for the output noise density.
+COLUMNS = ["drive_dbm", "gain_db", "phase_deg", "supply_mw"]
+
 
 def write_sweep(path, model, generator):
+    if model.supply_mw is None:
+        raise ModelError("a sweep file needs the supply curve")
     with open(path, "w") as handle:
         handle.write(f"# written by {generator}\n")
         handle.write(f"# noise_w_hz {model.noise_w_hz:.6e}\n")
-        handle.write("drive_dbm,gain_db,phase_deg\n")
-        for row in zip(model.drive_dbm, model.gain_db, model.phase_deg):
-            handle.write("{:.6f},{:.6f},{:.6f}\n".format(*row))
+        handle.write(",".join(COLUMNS) + "\n")
+        for row in zip(model.drive_dbm, model.gain_db, model.phase_deg, model.supply_mw):
+            handle.write("{:.6f},{:.6f},{:.6f},{:.6f}\n".format(*row))
 
 
 def read_sweep(path):
@@ -209,12 +344,12 @@ def read_sweep(path):
             continue
         cells = [cell.strip() for cell in text.split(",")]
         if header is None:
-            if cells != ["drive_dbm", "gain_db", "phase_deg"]:
-                raise ModelError(f"{path}:{number}: header must be drive_dbm,gain_db,phase_deg")
+            if cells != COLUMNS:
+                raise ModelError(f"{path}:{number}: header must be {','.join(COLUMNS)}")
             header = cells
             continue
-        if len(cells) != 3:
-            raise ModelError(f"{path}:{number}: {len(cells)} columns where 3 were expected")
+        if len(cells) != len(COLUMNS):
+            raise ModelError(f"{path}:{number}: {len(cells)} columns where {len(COLUMNS)} were expected")
         rows.append([_number(cell, path, number) for cell in cells])
     if header is None:
         raise ModelError(f"{path} holds no sweep header")
@@ -222,8 +357,8 @@ def read_sweep(path):
         raise ModelError(f"{path} gives no noise_w_hz line")
     if not rows:
         raise ModelError(f"{path} holds no swept point")
-    drive, gain, phase = np.array(rows).T
-    return Model(drive, gain, phase, noise)
+    drive, gain, phase, supply = np.array(rows).T
+    return Model(drive, gain, phase, noise, supply)
 
 
 def _number(text, path, number):
