@@ -1,12 +1,14 @@
 Behavioural model
 =================
 
-The behavioural model stands for the high-mode amplifier in the runs that are too long for the
-transistors: 802.11ax EVM, the spectral mask and ACPR. It is memoryless. Its gain and phase are
-curves through the points of a stepped-drive transistor sweep at the same corner, and its noise is
-white at the output. The model bench fits it at each corner, checks it against a second transistor
-run, and only then gives the signal figures. pa/model.py holds the model, pa/ofdm.py the signal
-and its measurements, and pa/model_bench.py the bench.
+The behavioural model stands for the amplifier in the runs that are too long for the
+transistors: 802.11ax EVM, the spectral mask, ACPR and the efficiency under the signal. It is
+memoryless. Its gain, phase and supply power are curves through the points of a stepped-drive
+transistor sweep in one mode at the same corner, and its noise is white at the output. Each mode
+has its own bench (``model`` for high, ``model_med`` and ``model_low``), which fits the model at
+each corner, checks it against a second transistor run, and only then gives the signal figures.
+pa/model.py holds the model, pa/ofdm.py the signal and its measurements, and pa/model_bench.py the
+bench.
 
 The model
 ---------
@@ -23,11 +25,12 @@ power at the input and the delivered power into the 100 ohm load at the output. 
 g (AM-AM, dB) and phi (AM-PM, degrees) are natural cubic splines through the swept points, so the
 class-AB gain expansion before compression stays in the model. A Rapp curve can only fall with
 drive and would hide it. Below the lowest swept drive, G is the lowest point's gain. Above the
-highest (+12 dBm), the output amplitude and phase are held at the highest point's. The bench
+highest (+12 dBm in high mode, +20 dBm in medium and low), the output amplitude and phase are held
+at the highest point's. The bench
 prints the share of signal samples that fall above the sweep. When any sample of the EVM signal
 does, it leaves EVM unprinted, so that the evm row is not measured and fails, while the model's
-agreement with the transistors is still judged. The sweep reaches +12 dBm, 8 dB or more past the
-model's IP1dB (0.1 to 3.8 dBm over the locked corners), so that the EVM signal of a part whose gain
+agreement with the transistors is still judged. In high mode the sweep reaches +12 dBm, 8 dB or
+more past the model's IP1dB (0.1 to 3.8 dBm over the locked corners), so that the EVM signal of a part whose gain
 has collapsed stays inside it: under the planted fault feed_coil_decimal the gain is 3.7 dB at
 ff_hot, and with a +10 dBm top the EVM signal's peaks passed the sweep there (model bench on a
 patched copy, commit 8dc1c83). A fit that never falls 1 dB leaves the model's
@@ -38,12 +41,17 @@ n is white complex Gaussian noise whose one-sided density N0 is the amplifier's 
 the quiescent point, from ``.noise`` at 2.45 GHz. OP1dB is where g first falls 1 dB below its value
 at the lowest drive, found on the spline.
 
+The supply power S(P) is a third natural spline through the swept points, against the same drive
+in dBm. Below the sweep it holds the lowest point's value and above it the highest point's. It is
+the power drawn from every supply of the macro, so it counts VDD18 as well as VDDPA.
+
 Fit and check
 -------------
 
-Each corner runs three decks of pa_top in high mode, with the extracted core of pa_core and the
-bias, the networks and the enable buffer from their schematics, through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST.
+Each corner runs three decks of pa_top in the bench's mode, with the extracted core of pa_core and
+the bias, the networks and the enable buffers from their schematics, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. The mode is set by en1, en2 and en4. The enables of the cells that are on come
+from a kit buffer tied high, and those of the cells that are off from a second buffer tied low.
 
 .. list-table::
    :header-rows: 1
@@ -52,20 +60,34 @@ $SIGNOFF_NETLIST.
      - drive
      - read
    * - fitting sweep
-     - -20 to +12 dBm available in 2 dB steps, 20 carrier periods each
+     - -20 dBm to the top (+12 dBm in high mode, +20 dBm in medium and low) available in 2 dB
+       steps, 20 carrier periods each
      - the last 10 periods of each step
    * - output noise
      - none, quiescent point
      - ``.noise`` at 2.45 GHz, Sparse solver
    * - check run
-     - -19 to +11 dBm in 2 dB steps, 20 periods each, then 100 periods held at the model's IP1dB
+     - 1 dB above each fitted point but the top, 20 periods each, then 100 periods held at the
+       model's IP1dB
      - the last 10 periods of each step, and the last two 10-period windows of the held tone
+
+model_med and model_low run a fourth deck, the fitting sweep of the next higher mode (high for
+medium, medium for low) at the same corner, without the noise run and the check.
+
+Medium and low mode compress at a higher drive than high mode. At tt their IP1dB is 8.3 and
+10.0 dBm against 2.6 dBm (the model benches at tt on commit 9ed13bf, extracted core). A sweep that
+stopped at +12 dBm would end 2 dB past low mode's compression, and 0.21% of the 3 dBm EVM signal
+would lie above it (the low-mode sweep of that run cut at +12 dBm). Their sweep therefore goes on
+to +20 dBm, 10 dB or more past compression, and no sample of the EVM signal lies above it at tt
+or ss_hot. High mode keeps its +12 dBm top, which keeps its figures as they were.
 
 Amplitude and phase are fitted by least squares to the simulator's own time points over the
 window's whole periods, with DC and the harmonics up to the eighth, or fewer where the coarsest time
 step cannot resolve them. Each point is weighted by its share of the window, and the point on the
 window's end belongs to the next step. The tone and wake benches use the same fit. Resampling the
-25 ps steps linearly would read a 2.45 GHz carrier 0.11 dB low.
+25 ps steps linearly would read a 2.45 GHz carrier 0.11 dB low. The supply power of a step is
+v(vddpa) times the current out of Vvddpa plus v(vdd18) times the current out of Vvdd18, averaged
+over the same window by the trapezoidal rule on the simulator's points.
 
 The check run never lands on a fitted point. The bench exits non-zero when the model's gain or
 phase at any of its swept points departs from the transistors by more than 0.2 dB or 2 degrees.
@@ -76,6 +98,9 @@ The rows take two figures from it:
 - ``gcomp_err_db`` is the model's gain against the transistors' gain in the held tone at the
   model's own IP1dB, the worse of its last two windows. A circuit whose bias or feed still moves
   after a sweep step shows here.
+
+The supply curve is compared at the check points too, and the bench prints the largest deviation
+in percent (``point_supply_dev_pct``), which no row reads.
 
 The signal
 ----------
@@ -103,9 +128,72 @@ is read from the density averaged over 41 +- 0.25 MHz, on the worse side. ACPR i
 adjacent 80 MHz channel (centre at +-80 MHz, the same 78.2 MHz width as the RU) over the power in
 the channel, on the worse side.
 
-EVM is taken at 3 dBm and the mask and ACPR at 12 dBm mean output, each found by bisection on the
-input scale of the noiseless model. The clean signal clears the mask at 41 MHz by 36.6 dB and has no
-measurable EVM. The bench fails when the clean margin is under 10 dB.
+EVM is taken at 3 dBm and the mask and ACPR at 12 dBm mean output. The clean signal clears the mask
+at 41 MHz by 36.6 dB and has no measurable EVM. The bench fails when the clean margin is under
+10 dB.
+
+Each mean output is found on the input scale of the noiseless model. The mean output rises with
+the scale, so a secant search kept inside a bracket finds it to 1e-10 dB, starting from the
+small-signal gain. It falls back to halving the bracket when a secant step leaves it, or when three
+steps have not halved it. The search reads only the AM-AM curve over the signal's samples, sorted
+once by level, and remembers each scale it has found. Replayed on the sweeps of the six runs in
+Figures of each mode, a search for the signal figures and the PAE curve took 6 to 7 evaluations of
+the curve on average and 14 at most, where the bisection it replaces ran the whole model 52 times.
+
+The EVM-limited output power steps from 3 dBm in 1 dB steps to the first pair of powers either side
+of 2.51% and then halves that interval ten times. The mask-limited output power is found the same
+way from 12 dBm, on the mask margin at 41 MHz reaching 0 dB. A mean output beyond the model's reach
+counts as past either limit.
+
+Supply power and PAE under the signal
+-------------------------------------
+
+The PAE under the signal is averaged over the envelope:
+
+.. code-block:: text
+
+   PAE = (mean |y|^2 - mean |x|^2) / mean S(P(x))
+
+Each sample draws the supply power of its own instantaneous drive, and the output is the model's
+without noise. The input is the available power, as everywhere in the model, where the tone bench
+takes the power delivered to the input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``psat_dbm``
+     - largest CW output power of the fitted sweep's points
+   * - ``op1db_dbm``
+     - the model's CW OP1dB (the same value as ``model_op1db_dbm``)
+   * - ``evm_limited_pout_dbm``
+     - mean output at 2.51% EVM
+   * - ``mask_limited_pout_dbm``
+     - mean output at which the mask margin at 41 MHz reaches 0 dB
+   * - ``pae_evm_limit_pct``, ``supply_evm_limit_mw``
+     - PAE and mean supply power under the signal at ``evm_limited_pout_dbm``
+   * - ``pae_mask_limit_pct``, ``supply_mask_limit_mw``
+     - the same at ``mask_limited_pout_dbm``
+   * - ``next_mode_pae_pct``
+     - model_med and model_low only: the next higher mode's PAE under the signal at this mode's
+       ``evm_limited_pout_dbm``
+   * - ``pae_order``
+     - model_med and model_low only: ``pae_evm_limit_pct`` over ``next_mode_pae_pct``
+
+A figure that the model cannot give is left unprinted with its reason on stderr, and the bench
+prints the rest. Low mode, for example, does not reach 12 dBm mean output, so it prints no mask
+margin or ACPR. Only an ngspice error, an unreadable raw file or a model that departs from the
+transistors past the limits above makes the bench fail.
+
+Every bench also writes pae_curve.csv in its run folder for the datasheet. It holds the signal's
+mean output from -20 dBm in 1 dB steps up to the highest mean output that the model reaches under
+the signal, with the PAE, the EVM (noise included) and the mean supply power at each.
+
+Medium mode exists to save power, so the row pae_order_med holds its ``pae_order`` at 1.0 or more
+at every locked corner, and pae_order_med_aim gives the 1.5 design target as a stretch row. No row
+reads low mode's ``pae_order``. It is printed, but one unit brought to the gain of three needs more
+current than they do, so low mode is not expected to beat medium mode on PAE.
 
 Limits of the estimate
 ----------------------
@@ -115,14 +203,20 @@ Limits of the estimate
   signal figures. The held tone is the model bench's guard against such memory.
 - The noise is an estimate at the quiescent point. It sums the output noise of every transistor
   and resistor of the macro and of the source resistors, which stand for a matched driver, and
-  leaves out the bench's load. ngspice reports four fully-on nfet_g5v0d10v5 devices as NaN, because
-  the kit gives them negative thermal noise: the onb pull-down (XMN3) of each of the three enable
-  drivers and the start-up switch XMS2 of the bias reference. These four are left out and named in
-  the log. None of them is in the signal path. Noise that rises with drive is not modelled. At
-  3 dBm in 80 MHz the estimate is more than 75 dB below the signal, so it does not set the EVM.
-- Only high mode at 2.45 GHz, without mismatch, is modelled.
-- Above +12 dBm available drive the output is held, which is an assumption. At 12 dBm mean output
-  no sample of the signal reaches it at any corner.
+  leaves out the bench's load. ngspice reports some fully-on nfet_g5v0d10v5 devices as NaN, because
+  the kit gives them negative thermal noise: the onb pull-down (XMN3) of the enable drivers and
+  switches of the bias reference such as XMS2, and in medium and low mode also the pull-downs on
+  the off cells' enable and cascode gate. How many depends on the mode and the corner (none to
+  seven in the runs of Figures of each mode). They are left out and named in the log. None of them
+  is in the signal path. Noise that rises with drive is not modelled. At 3 dBm in 80 MHz the
+  estimate is more than 75 dB below the signal, so it does not set the EVM.
+- The three modes are modelled at 2.45 GHz, without mismatch.
+- Above the sweep's top (+12 dBm available drive in high mode, +20 dBm in medium and low) the
+  output is held, which is an assumption. At 12 dBm mean output in high mode no sample of the
+  signal reaches it at any corner.
+- The supply power is the settled power of each CW step, so the model takes the supply current to
+  follow the envelope without memory. How the bias and the feed respond to an 80 MHz envelope is
+  not checked.
 
 Figures
 -------
@@ -222,6 +316,164 @@ core (2.59% at tt and 5.32% at ss_hot on commit ef1aa79), and the cuts that brou
 Design failures (section EVM missed from the cascodes' AM-PM) and the design notes. The mask stretch
 row is met at every corner, by 3.9 dB at the least. The EVM-limited output power stays under the
 8 dBm design target at ss_hot (5.9 dBm).
+
+Figures of each mode
+~~~~~~~~~~~~~~~~~~~~
+
+The per-mode figures below are from ``signoff sim signoff/pa.toml BENCH --corner X`` with BENCH
+model, model_med and model_low and X tt and ss_hot, on commit 9ed13bf with the core extracted as
+in ``make extract``. They are from the model, except the agreement figures, which compare it with
+the transistors of the same run. A dash marks a figure that the bench left unprinted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - high, tt
+     - high, ss_hot
+     - medium, tt
+     - medium, ss_hot
+     - low, tt
+     - low, ss_hot
+   * - small-signal gain (-20 dBm)
+     - 15.51 dB
+     - 15.27 dB
+     - 8.35 dB
+     - 8.17 dB
+     - -1.11 dB
+     - -1.27 dB
+   * - model IP1dB
+     - 2.63 dBm
+     - 0.68 dBm
+     - 8.35 dBm
+     - 3.44 dBm
+     - 9.97 dBm
+     - 4.33 dBm
+   * - ``op1db_dbm``
+     - 17.13 dBm
+     - 14.95 dBm
+     - 15.69 dBm
+     - 10.61 dBm
+     - 7.86 dBm
+     - 2.06 dBm
+   * - ``psat_dbm``
+     - 18.90 dBm
+     - 18.14 dBm
+     - 17.38 dBm
+     - 15.71 dBm
+     - 10.03 dBm
+     - 7.25 dBm
+   * - ``evm_pct``, 3 dBm
+     - 1.38%
+     - 1.92%
+     - 3.46%
+     - 3.68%
+     - 5.92%
+     - 16.02%
+   * - ``evm_limited_pout_dbm``
+     - 9.86 dBm
+     - 5.91 dBm
+     - -1.33 dBm
+     - -2.67 dBm
+     - -11.11 dBm
+     - -12.23 dBm
+   * - ``mask_margin_db``, 12 dBm
+     - 5.32 dB
+     - 3.95 dB
+     - 2.05 dB
+     - -3.59 dB
+     - \-
+     - \-
+   * - ``mask_limited_pout_dbm``
+     - 14.08 dBm
+     - 13.50 dBm
+     - 12.74 dBm
+     - 10.13 dBm
+     - 5.11 dBm
+     - 1.56 dBm
+   * - ``pae_evm_limit_pct``
+     - 13.04%
+     - 6.55%
+     - 1.98%
+     - 1.58%
+     - -0.14%
+     - -0.17%
+   * - ``supply_evm_limit_mw``
+     - 72.1 mW
+     - 57.6 mW
+     - 31.6 mW
+     - 28.7 mW
+     - 17.2 mW
+     - 15.3 mW
+   * - ``pae_mask_limit_pct``
+     - 24.50%
+     - 23.34%
+     - 19.74%
+     - 13.20%
+     - -4.78%
+     - -5.96%
+   * - ``supply_mask_limit_mw``
+     - 100.7 mW
+     - 91.7 mW
+     - 78.5 mW
+     - 59.2 mW
+     - 37.8 mW
+     - 27.1 mW
+   * - ``next_mode_pae_pct``
+     -
+     -
+     - 1.36%
+     - 1.05%
+     - 0.24%
+     - 0.19%
+   * - ``pae_order``
+     -
+     -
+     - 1.457
+     - 1.505
+     - -0.611
+     - -0.874
+   * - largest point deviation, gain
+     - 0.013 dB
+     - 0.011 dB
+     - 0.010 dB
+     - 0.016 dB
+     - 0.028 dB
+     - 0.015 dB
+   * - largest point deviation, phase
+     - 0.34
+     - 0.38
+     - 0.50
+     - 0.38
+     - 0.45
+     - 0.61
+   * - ``point_supply_dev_pct``
+     - 0.23%
+     - 0.18%
+     - 0.08%
+     - 0.21%
+     - 0.60%
+     - 0.30%
+   * - bench time, one ngspice thread
+     - 37 s
+     - 31 s
+     - 48 s
+     - 50 s
+     - 53 s
+     - 52 s
+
+Every figure that the high-mode bench printed before is unchanged to the fourth decimal against
+``signoff sim signoff/pa.toml model --corner X`` at tt and ss_hot on commit 9f451db, and its time fell from 115 s at tt and 97 s at ss_hot
+to 37 and 31 s. Almost all of the former time was the bisection of the input scale. The lower modes
+spend most of theirs in ngspice, because they run four decks.
+
+Medium mode meets pae_order_med at both corners and misses its 1.5 aim at tt (1.457). Its PAE
+under the signal is low in absolute terms, because its EVM-limited output power is low. Its phase
+rises by 10 degrees from -20 to +4 dBm drive at tt, and this AM-PM sets its EVM. The medium-mode
+model of the tt run with its phase curve held flat gives 1.11% EVM at 3 dBm, and with its gain
+curve held flat 3.27%, against 3.46% with both. Low mode's gain is below 0 dB at both corners, so
+its PAE under the signal is negative and its ``pae_order`` has no meaning as an order. Low mode
+does not reach 12 dBm mean output, so it prints no mask margin or ACPR.
 
 The planted faults
 ------------------

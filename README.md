@@ -54,7 +54,7 @@ every corner, the figures that have no row, the pins, the modes and the wake-up 
 | pa_match_out | ip/pa_match_out.spice | output L-network, VDDPA feed coils and split series capacitors |
 | pa_top | ip/pa_top.spice | the macro: bias, input network, gate compensation, core and output network |
 | pa_seq | rtl/pa_seq.sv, flow/ | wake-up sequencer on the 40 MHz clock, co-simulated in ngspice, and routed by the stock OpenROAD flow |
-| behavioural model | pa/model.py, pa/ofdm.py, pa/model_bench.py | memoryless high-mode model fitted at each corner, the 80 MHz 802.11ax signal, and the command bench `model` that checks the model against the transistors |
+| behavioural model | pa/model.py, pa/ofdm.py, pa/model_bench.py | memoryless model of each mode with its supply power, fitted at each corner, the 80 MHz 802.11ax signal, and the command benches `model`, `model_med` and `model_low` that check the model against the transistors |
 
 The mode code is 01 low, 10 medium, 11 high, and 00 keeps bias and vcas up with every cell off.
 Coils are ideal inductors with a series resistor for Q 10 at 2.45 GHz because the kit has no
@@ -73,7 +73,8 @@ inductor model, and they stay outside the drawn core.
 | `make gds` | draws pa_core into build/gds/pa_core.gds |
 | `make png` | renders doc/pa_core_layout.png from the GDS with KLayout |
 | `make extract` | Magic's extraction of pa_core through `signoff extract`, with parallel fingers merged (build/extracted), which signoff/pa.toml simulates |
-| `signoff sim signoff/pa.toml model --corner tt` | fits the model at one corner, checks it against a second transistor run and prints EVM, mask margin and ACPR (under a minute on one thread) |
+| `signoff sim signoff/pa.toml model --corner tt` | fits the high-mode model at one corner, checks it against a second transistor run and prints EVM, mask margin, ACPR and PAE under the signal, and writes pae_curve.csv (under a minute on one thread) |
+| `signoff sim signoff/pa.toml model_med --corner tt` | the same in medium mode (`model_low` in low mode), with the next higher mode's PAE at this mode's EVM-limited output power (about a minute) |
 | `make crossings` | each block's shortest bench, stress_wake and the model bench at the eight corner crossings, the replica current swept over VDDPA at every process and temperature, and the tone bench over 30 mismatch samples at ff_hot_low_vdd, outside CI, recorded in doc/crossings.rst |
 | `make plots datasheet RUN=... RUN_NAME=...` | redraws the datasheet's plots and its figures table (doc/datasheet.rst), and the main-results table of this README, from the run folder of a whole `signoff run signoff/pa.toml` |
 | `.ci/run` | installs what the checks use and runs `make check` with an empty HOME |
