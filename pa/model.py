@@ -12,10 +12,6 @@ class ModelError(ValueError):
 NEPER_DB = np.log(10.0) / 10.0            # 10^(dB / 10) = exp(NEPER_DB dB)
 
 
-def power_dbm(amplitude):
-    return 10.0 * np.log10(np.square(np.abs(amplitude)) / 1e-3)
-
-
 def amplitude_of(dbm):
     return np.sqrt(1e-3 * 10.0 ** (np.asarray(dbm, dtype=float) / 10.0))
 
@@ -49,7 +45,7 @@ class Spline:
         curvature[1:-1] = np.linalg.solve(system, 6.0 * np.diff(slope))
         self.x, self.y, self.h, self.m = x, y, h, curvature
 
-        # Each interval as a cubic in the distance from its left point, for evaluation by Horner's rule
+        # Each interval's cubic in the distance from its left point, for Horner's rule
         self.linear = slope - h * (2.0 * curvature[:-1] + curvature[1:]) / 6.0
         self.square = curvature[:-1] / 2.0
         self.cube = np.diff(curvature) / (6.0 * h)

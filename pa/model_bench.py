@@ -413,7 +413,8 @@ def fit(folder, paths, mode, name="fit", sweep="sweep.csv", with_noise=True):
     gain_db, phase_deg = gain_and_phase(gain)
     model = Model(drive, gain_db, phase_deg, noise_w_hz, 1e3 * supply_w)
     for point in zip(drive, gain_db, model.phase_deg, model.supply_mw):
-        print(f"{mode} fit point: " + "drive {:.2f} dBm, gain {:.3f} dB, phase {:.2f} deg, supply {:.2f} mW".format(*point))
+        print(f"{mode} fit point: "
+              + "drive {:.2f} dBm, gain {:.3f} dB, phase {:.2f} deg, supply {:.2f} mW".format(*point))
     if with_noise:
         print(f"noise: {counted} contributions summed, {len(skipped)} left out: {' '.join(skipped) or 'none'}")
     write_sweep(os.path.join(folder, sweep), model, "pa/model_bench.py")
