@@ -100,8 +100,8 @@ plots:
 	$(PYTHON) -m pa.plots --spec $(RUN) --source "$(RUN_NAME)" --out doc
 
 datasheet:
-	$(PYTHON) -m pa.datasheet --values $(RUN)/values.csv --run "$(RUN_NAME)" --doc doc/datasheet.rst \
-	  --readme README.md
+	$(PYTHON) -m pa.datasheet --values $(RUN)/values.csv --spec $(RUN) --run "$(RUN_NAME)" \
+	  --doc doc/datasheet.rst --readme README.md
 
 signoff: rtl extract routed
 	for config in signoff/*.toml; do \

@@ -86,6 +86,10 @@ ss_hot and 5.6 at ff_hot (tone bench, sign-off run of commit 8f85eb4).
 
 .. image:: pae_modes.png
 
+PAE under the 802.11ax signal against mean output power in each mode at tt, from the model, on a
+logarithmic scale. The line is solid where EVM is at most 2.51% and dotted beyond, and the circle
+marks each mode's EVM-limited output.
+
 .. image:: wake.png
 
 The wake-up from power-down in high mode, then the steps to medium and low mode, with the tone at

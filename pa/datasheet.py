@@ -1,8 +1,12 @@
 import argparse
 import csv
+import math
 import pathlib
+import re
 import sys
 import tomllib
+
+import numpy as np
 
 from pa.config import listed
 
@@ -28,6 +32,32 @@ SUMMARY = (
     ("stability, least mu", "stability", None),
     ("stress margin at full drive", "stress", None),
 )
+
+
+# MODES UNDER THE SIGNAL
+MODE_BENCHES = (("low", "model_low"), ("medium", "model_med"), ("high", "model"))
+MODE_COLUMNS = (
+    ("evm_limited_pout_dbm", "EVM-limited output (dBm)"),
+    ("mask_limited_pout_dbm", "mask-limited output (dBm)"),
+    ("psat_dbm", "Psat (dBm)"),
+    ("op1db_dbm", "OP1dB (dBm)"),
+    ("pae_mask_limit_pct", "PAE at the mask limit (%)"),
+    ("pae_evm_limit_pct", "PAE at the EVM limit (%)"),
+    ("supply_evm_limit_mw", "supply at the EVM limit (mW)"),
+)
+PAPER = "Characterization of a reconfigurable CMOS power amplifier with IEEE 802.11ax signals"
+# its Table 1 in the order of MODE_COLUMNS, ACPR-limited output in the mask column, no supply given
+PAPER_ROWS = {
+    "low": ("11.8", "16.9", "17.9", "16.5", "1.0", "0.9", "not given"),
+    "medium": ("15.6", "20.6", "21.5", "20.5", "4.7", "1.7", "not given"),
+    "high": ("17.7", "22.7", "23.4", "21.0", "6.5", "2.2", "not given"),
+}
+ORDER_BENCHES = (("medium", "model_med", "high"), ("low", "model_low", "medium"))
+CURVE_COMMENT = "# written by pa/model_bench.py"
+CURVE_HEADER = "pout_dbm,pae_pct,evm_pct,supply_mw"
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(.*?)\s*$")
+HEAD_LINE = re.compile(r"^(\w+) mode; transistor runs on the (.+?) of pa_core")
+NOT_REACHED = "not reached"
 
 
 class DatasheetError(ValueError):
@@ -137,6 +167,187 @@ def summary(rows, values, run):
     return lines + [README_END]
 
 
+# MODE FIGURES
+def read_figures(path, mode):
+    """{name: text as logged} from a model bench's command.log, and the netlist its fit ran on."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    head = HEAD_LINE.match(lines[0]) if lines else None
+    if head is None or head.group(1) != mode:
+        raise DatasheetError(f"{path} does not begin with the {mode}-mode model bench's first line")
+    figures = {}
+    for number, line in enumerate(lines, 1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            readable = math.isfinite(float(text))
+        except ValueError:
+            readable = False
+        if not readable:
+            raise DatasheetError(f"{path}, line {number}: unreadable figure '{line}'")
+        if name in figures:
+            raise DatasheetError(f"{path}, line {number}: {name} is printed twice")
+        figures[name] = text
+    return figures, head.group(2)
+
+
+def read_curve(path):
+    """Mean output (dBm), PAE (%), EVM (%) and mean supply power (mW) of a pae_curve.csv."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if lines[:2] != [CURVE_COMMENT, CURVE_HEADER]:
+        raise DatasheetError(f"{path} does not begin with '{CURVE_COMMENT}' and '{CURVE_HEADER}'")
+    points = []
+    for number, line in enumerate(lines[2:], 3):
+        try:
+            point = [float(field) for field in line.split(",")]
+        except ValueError:
+            point = []
+        if len(point) != 4 or not all(math.isfinite(value) for value in point):
+            raise DatasheetError(f"{path}, line {number}: unreadable point '{line}'")
+        points.append(point)
+    curve = np.array(points).reshape(-1, 4).T
+    if curve.shape[1] < 2 or np.any(np.diff(curve[0]) <= 0):
+        raise DatasheetError(f"{path} needs two or more points in rising output power")
+    return curve
+
+
+def read_modes(spec, corner):
+    """{mode: (figures, netlist kind, curve)} of the three model benches at a corner."""
+    found = {}
+    for mode, bench in MODE_BENCHES:
+        folder = pathlib.Path(spec) / bench / corner
+        figures, kind = read_figures(folder / "command.log", mode)
+        found[mode] = (figures, kind, read_curve(folder / "pae_curve.csv"))
+    return found
+
+
+def supply_at(curve, pout_dbm):
+    """Mean supply power (mW) at a mean output, linear between the curve's points.
+
+    The curve stops within 1 dB of the model's reach, and an EVM-limited output can lie in that
+    last step, so the last two points are extended past the end.
+    """
+    pout, supply = curve[0], curve[3]
+    if pout_dbm <= pout[-1]:
+        return float(np.interp(pout_dbm, pout, supply))
+    slope = (supply[-1] - supply[-2]) / (pout[-1] - pout[-2])
+    return float(supply[-1] + slope * (pout_dbm - pout[-1]))
+
+
+def selection(limits, curves):
+    """[(from dBm, to dBm, mode)] naming the mode that serves each mean output with EVM met.
+
+    limits gives each mode's EVM-limited output or None, and curves its pae_curve.csv. At every
+    output from the first curve point to the highest limit, the modes whose limit lies at or above
+    it meet EVM, and of those the one with the least supply power is named.
+    """
+    start = max(curve[0][0] for curve in curves.values())
+    serving = [mode for mode in curves if limits.get(mode) is not None and limits[mode] > start]
+    if not serving:
+        return []
+    top = max(limits[mode] for mode in serving)
+    knots = {start, top} | {limits[mode] for mode in serving}
+    knots |= {float(pout) for mode in serving for pout in curves[mode][0]}
+    knots = sorted(knot for knot in knots if start <= knot <= top)
+
+    # Every supply is linear between knots, so two of them cross at most once in a step.
+    pieces = []
+    for low, high in zip(knots, knots[1:]):
+        candidates = [mode for mode in serving if limits[mode] >= high]
+        cuts = {low, high}
+        for index, first in enumerate(candidates):
+            for second in candidates[index + 1:]:
+                ends = [supply_at(curves[first], pout) - supply_at(curves[second], pout) for pout in (low, high)]
+                if ends[0] * ends[1] < 0:
+                    cuts.add(low + (high - low) * ends[0] / (ends[0] - ends[1]))
+        cuts = sorted(cuts)
+        for left, right in zip(cuts, cuts[1:]):
+            middle = 0.5 * (left + right)
+            named = min(candidates, key=lambda mode: supply_at(curves[mode], middle))
+            if pieces and pieces[-1][2] == named:
+                pieces[-1] = (pieces[-1][0], right, named)
+            else:
+                pieces.append((left, right, named))
+    return pieces
+
+
+def shown(figures, name):
+    return figures.get(name, NOT_REACHED)
+
+
+def mode_table(corner, found):
+    lines = [f".. list-table:: Modes at {corner}", "   :header-rows: 1", "", "   * - mode", "     - from"]
+    lines += [f"     - {label}" for _, label in MODE_COLUMNS]
+    for mode, _ in MODE_BENCHES:
+        figures = found[mode][0]
+        lines += [f"   * - {mode}", "     - model"] + [f"     - {shown(figures, name)}" for name, _ in MODE_COLUMNS]
+        lines += [f"   * - {mode}", "     - Table 1"] + [f"     - {value}" for value in PAPER_ROWS[mode]]
+    return lines + [""]
+
+
+def selection_table(corner, found):
+    limits = {mode: float(figures["evm_limited_pout_dbm"]) if "evm_limited_pout_dbm" in figures else None
+              for mode, (figures, _, _) in found.items()}
+    curves = {mode: curve for mode, (_, _, curve) in found.items()}
+    lines = [f".. list-table:: Mode selection at {corner}", "   :header-rows: 1", "",
+             "   * - mean output (dBm)", "     - mode", "     - mean supply power (mW)"]
+    pieces = selection(limits, curves)
+    if not pieces:
+        return lines + ["   * - every output", "     - none meets EVM", "     -", ""]
+    for low, high, mode in pieces:
+        lines += [f"   * - {low:.2f} to {high:.2f}", f"     - {mode}",
+                  f"     - {supply_at(curves[mode], low):.1f} to {supply_at(curves[mode], high):.1f}"]
+    return lines + [""]
+
+
+def judging(rows, mode, bench):
+    names = [row["name"] for row in rows if row.get("figure") == f"{bench}.pae_order"]
+    if not names:
+        return f"No row reads the {mode} ratio."
+    return f"The {mode} ratio is also the figure of the row{'s' if len(names) > 1 else ''} {' and '.join(names)}."
+
+
+def modes_section(spec, rows, run):
+    found = {corner: read_modes(spec, corner) for corner in CORNERS}
+    kinds = sorted({kind for modes in found.values() for _, kind, _ in modes.values()})
+    lines = ["", "Modes under the 802.11ax signal", "-------------------------------", "",
+             f"Every figure in this section is from {run}. It comes from the model of each mode "
+             "(benches model_low, model_med and model), fitted at each corner to transistor runs on "
+             f"the {' and the '.join(kinds)} of pa_core, under the 80 MHz 256-QAM 802.11ax signal of "
+             "the evm row. The EVM-limited output is the mean output power at 2.51% EVM, the "
+             "mask-limited output is the mean output at 0 dB margin to the 802.11ax 80 MHz spectral "
+             "mask, and the supply power is the mean power drawn from every supply of the macro. A "
+             "figure that the model did not reach is marked not reached.", ""]
+    for corner in CORNERS:
+        lines += mode_table(corner, found[corner])
+    lines += [f"The rows marked Table 1 are the three modes of the design in {PAPER}, Table 1. That "
+              "design is in 130 nm CMOS and was simulated at schematic level with its own 802.11ax "
+              "signal. Its output power at an ACPR of -20 dBc is given in our mask-limited column, "
+              "and its PAE there in our PAE at the mask limit, but an ACPR limit and the spectral "
+              "mask are different limits. It gives no supply power.", "",
+              ".. list-table:: PAE order under the signal", "   :header-rows: 1", "", "   * - corner"]
+    lines += [f"     - {mode} over {upper}" for mode, _, upper in ORDER_BENCHES]
+    for corner in CORNERS:
+        lines.append(f"   * - {corner}")
+        lines += [f"     - {shown(found[corner][mode][0], 'pae_order')}" for mode, _, _ in ORDER_BENCHES]
+    lines += ["", "Each ratio is a mode's PAE over the next higher mode's PAE under the signal, both at "
+              "the lower mode's own EVM-limited output. This table is printed only and binds nothing. "
+              + " ".join(judging(rows, mode, bench) for mode, bench, _ in ORDER_BENCHES), ""]
+
+    lines += ["Mode selection", "~~~~~~~~~~~~~~", "",
+              "A mode meets EVM at every mean output up to its EVM-limited output. At each mean output "
+              "from the first point of the PAE curves (pae_curve.csv of each bench, in 1 dB steps) up "
+              "to the highest EVM-limited output, the mode named is the one with the least mean supply "
+              "power of those that meet EVM, with the supply interpolated linearly between the curve's "
+              "points. When the supply rises from low to high mode, each mode serves from the previous "
+              "mode's EVM-limited output up to its own. A mode whose EVM limit was not reached serves "
+              "no range.", ""]
+    for corner in CORNERS:
+        lines += selection_table(corner, found[corner])
+    return lines[:-1]
+
+
 def replace_between(text, begin, end, lines, path):
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise DatasheetError(f"{path} needs the lines '{begin}' and '{end}', once each and in that order")
@@ -147,6 +358,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--config", default="signoff/pa.toml")
     parser.add_argument("--values", required=True, help="spec/values.csv of the run")
+    parser.add_argument("--spec", required=True, help="spec folder of the run, with the model benches")
     parser.add_argument("--run", required=True, help="the run, named in the text")
     parser.add_argument("--doc", default="doc/datasheet.rst")
     parser.add_argument("--readme", help="README whose main-results table is rewritten too")
@@ -163,6 +375,7 @@ def main(argv=None):
                  "corner over its temperatures and over the mismatch samples where the row "
                  "asks for them. An empty cell is a corner that the row does not name.", ""]
         lines += table(rows, values)
+        lines += modes_section(args.spec, rows, args.run)
         if args.readme:
             readme = pathlib.Path(args.readme)
             readme_text = replace_between(readme.read_text(), README_BEGIN, README_END,

@@ -61,18 +61,53 @@ def am_am_pm(spec, out, source):
     finish(figure, out, f"tone bench, {source}", 0.03)
 
 
+def evm_met(curve, limit_pct):
+    """The curve's output and PAE with a point added wherever EVM crosses limit_pct, and which
+    points meet it."""
+    pout, efficiency, evm = curve[0], curve[1], curve[2]
+    points = [(pout[0], efficiency[0], evm[0])]
+    for k in range(1, pout.size):
+        if (evm[k - 1] - limit_pct) * (evm[k] - limit_pct) < 0:
+            share = (limit_pct - evm[k - 1]) / (evm[k] - evm[k - 1])
+            points.append((pout[k - 1] + share * (pout[k] - pout[k - 1]),
+                           efficiency[k - 1] + share * (efficiency[k] - efficiency[k - 1]), limit_pct))
+        points.append((pout[k], efficiency[k], evm[k]))
+    pout, efficiency, evm = np.array(points).T
+    return pout, efficiency, evm <= limit_pct, evm >= limit_pct
+
+
 def pae_modes(spec, out, source):
     import matplotlib.pyplot as plt
+    from pa.datasheet import MODE_BENCHES, read_curve, read_figures
+    from pa.model_bench import EVM_LIMIT_PCT
     figure, axes = plt.subplots(figsize=(6, 3.8))
-    for bench, label in (("tone", "high mode"), ("tone_med", "medium mode")):
-        pout, _, _, efficiency = tone_curves(spec / bench / "tt" / f"{bench}.raw")
-        axes.plot(pout, efficiency, marker=".", label=label)
-    axes.set_xlabel("output power (dBm)")
+    met_pae, highest = [], 0.0
+    for (mode, bench), colour in zip(reversed(MODE_BENCHES), ("tab:red", "tab:orange", "tab:blue")):
+        folder = spec / bench / "tt"
+        figures, _ = read_figures(folder / "command.log", mode)
+        pout, efficiency, met, past = evm_met(read_curve(folder / "pae_curve.csv"), EVM_LIMIT_PCT)
+        met_pae.append(efficiency[met & (efficiency > 0)])
+        highest = max(highest, float(efficiency.max()))
+        axes.plot(pout, np.where(met, efficiency, np.nan), color=colour, label=f"{mode} mode")
+        axes.plot(pout, np.where(past, efficiency, np.nan), color=colour, linestyle=":")
+        if "evm_limited_pout_dbm" in figures and "pae_evm_limit_pct" in figures:
+            axes.plot(float(figures["evm_limited_pout_dbm"]), float(figures["pae_evm_limit_pct"]),
+                      marker="o", color=colour)
+    axes.plot([], [], color="grey", label=f"EVM at most {EVM_LIMIT_PCT:g}%")
+    axes.plot([], [], color="grey", linestyle=":", label="EVM above")
+    axes.plot([], [], color="grey", marker="o", linestyle="", label="EVM-limited output")
+    # A log scale keeps the lower modes' fraction of a percent in view. A mode near its reach
+    # can fall to negative PAE, which leaves the plot at the bottom.
+    met_pae = np.concatenate(met_pae)
+    if met_pae.size and highest > 0:
+        axes.set_yscale("log")
+        axes.set_ylim(10 ** np.floor(np.log10(met_pae.min())), 2 * highest)
+    axes.set_xlabel("mean output power (dBm)")
     axes.set_ylabel("PAE (%)")
-    axes.set_title("PAE against output power at tt (low mode not swept)")
+    axes.set_title("PAE under the 802.11ax signal at tt, from the model")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    finish(figure, out, f"tone and tone_med benches, {source}")
+    finish(figure, out, f"model, model_med and model_low benches, {source}")
 
 
 def wake(spec, out, source):

@@ -1,5 +1,7 @@
+import numpy as np
 import pytest
 
+from modes_run import CORNERS, curve_text, log_text, logged, write_run
 from pa import datasheet
 
 CONFIG = """
@@ -35,12 +37,14 @@ current,ff_hot,0.9,uA,schematic
 """
 
 
-def build(tmp_path, values=VALUES):
-    (tmp_path / "pa.toml").write_text(CONFIG)
+def build(tmp_path, values=VALUES, config=CONFIG, spec=None):
+    (tmp_path / "pa.toml").write_text(config)
     (tmp_path / "values.csv").write_text(values)
     (tmp_path / "sheet.rst").write_text("Sheet\n=====\n\n" + datasheet.MARKER + "\nold\n")
+    if spec is None:
+        spec = write_run(tmp_path / "spec")
     return datasheet.main(["--config", str(tmp_path / "pa.toml"), "--values", str(tmp_path / "values.csv"),
-                           "--run", "a test run", "--doc", str(tmp_path / "sheet.rst")])
+                           "--spec", str(spec), "--run", "a test run", "--doc", str(tmp_path / "sheet.rst")])
 
 
 def entries(text, row):
@@ -72,7 +76,7 @@ def test_garbled_or_stray_values_fail(tmp_path):
     assert build(tmp_path, "something else\n") == 1
     (tmp_path / "sheet.rst").write_text("no marker\n")
     assert datasheet.main(["--config", str(tmp_path / "pa.toml"), "--values", str(tmp_path / "values.csv"),
-                           "--run", "r", "--doc", str(tmp_path / "sheet.rst")]) == 1
+                           "--spec", str(tmp_path / "spec"), "--run", "r", "--doc", str(tmp_path / "sheet.rst")]) == 1
 
 
 README = """# ip
@@ -95,9 +99,10 @@ def build_with_readme(tmp_path, monkeypatch, values=VALUES, readme=README):
     (tmp_path / "pa.toml").write_text(CONFIG)
     (tmp_path / "values.csv").write_text(values)
     (tmp_path / "sheet.rst").write_text("Sheet\n=====\n\n" + datasheet.MARKER + "\nold\n")
+    write_run(tmp_path / "spec")
     return datasheet.main(["--config", str(tmp_path / "pa.toml"), "--values", str(tmp_path / "values.csv"),
-                           "--run", "a test run", "--doc", str(tmp_path / "sheet.rst"),
-                           "--readme", str(tmp_path / "README.md")])
+                           "--spec", str(tmp_path / "spec"), "--run", "a test run",
+                           "--doc", str(tmp_path / "sheet.rst"), "--readme", str(tmp_path / "README.md")])
 
 
 def readme_rows(tmp_path):
@@ -135,7 +140,7 @@ def test_readme_without_markers_fails_and_writes_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "SUMMARY", (("absent", "absent", None),))
     (tmp_path / "README.md").write_text(README)
     assert datasheet.main(["--config", str(tmp_path / "pa.toml"), "--values", str(tmp_path / "values.csv"),
-                           "--run", "r", "--doc", str(tmp_path / "sheet.rst"),
+                           "--spec", str(tmp_path / "spec"), "--run", "r", "--doc", str(tmp_path / "sheet.rst"),
                            "--readme", str(tmp_path / "README.md")]) == 1
 
 
@@ -145,3 +150,162 @@ def test_a_statistic_row_reads_its_corner_before_the_comma(tmp_path):
     assert build(tmp_path, statistic) == 0
     assert entries((tmp_path / "sheet.rst").read_text(), "evm")[2:4] == ["0.9", "1.2"]
     assert build(tmp_path, statistic.replace('"ss_cold,', '"sf_cold,')) == 1
+
+
+# MODES UNDER THE SIGNAL
+PAE_ORDER_ROW = """
+[[spec]]
+name = "order"
+figure = "model_med.pae_order"
+min = 1.0
+about = "medium over high"
+"""
+
+
+def list_table(text, caption):
+    """Rows of cells of the list-table with that caption."""
+    lines = text.splitlines()
+    start = lines.index(f".. list-table:: {caption}") + 3
+    rows = []
+    for line in lines[start:]:
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - ") or line == "     -":
+            rows[-1].append(line[7:])
+        else:
+            break
+    return rows
+
+
+def test_mode_tables_hold_the_logged_figures(tmp_path):
+    assert build(tmp_path) == 0
+    text = (tmp_path / "sheet.rst").read_text()
+    assert text.index("Figures\n-------") < text.index("Modes under the 802.11ax signal")
+    columns = [name for name, _ in datasheet.MODE_COLUMNS]
+    for corner in CORNERS:
+        rows = list_table(text, f"Modes at {corner}")
+        assert [row[:2] for row in rows[1:]] == [["low", "model"], ["low", "Table 1"], ["medium", "model"],
+                                                  ["medium", "Table 1"], ["high", "model"], ["high", "Table 1"]]
+        for row in rows[1::2][1:]:
+            assert row[2:] == [logged(row[0], corner, name) for name in columns]
+    tt = list_table(text, "Modes at tt")
+    assert tt[2][2:] == ["11.8", "16.9", "17.9", "16.5", "1.0", "0.9", "not given"]
+    assert tt[6][2:] == ["17.7", "22.7", "23.4", "21.0", "6.5", "2.2", "not given"]
+    assert datasheet.PAPER in text and "ACPR" in text
+
+
+def test_missing_figure_prints_not_reached(tmp_path):
+    spec = write_run(tmp_path / "spec", leave_out={("medium", "ss_hot"): ("psat_dbm", "pae_order"),
+                                                  ("low", "tt"): ("evm_limited_pout_dbm",)})
+    assert build(tmp_path, spec=spec) == 0
+    text = (tmp_path / "sheet.rst").read_text()
+    medium = list_table(text, "Modes at ss_hot")[3]
+    assert medium[:2] == ["medium", "model"] and medium[4] == "not reached"
+    assert medium[5] == logged("medium", "ss_hot", "op1db_dbm")
+    assert list_table(text, "Modes at ss_cold")[3][4] == logged("medium", "ss_cold", "psat_dbm")
+    assert list_table(text, "PAE order under the signal")[3] == ["ss_hot", "not reached", logged("low", "ss_hot", "pae_order")]
+    assert list_table(text, "Modes at tt")[1][2] == "not reached"
+
+    # low mode without an EVM limit serves nothing, and high mode takes its range
+    assert list_table(text, "Mode selection at tt")[1:] == [["-20.00 to 8.50", "medium", "30.0 to 30.0"],
+                                                             ["8.50 to 14.00", "high", "60.0 to 60.0"]]
+
+
+def test_pae_order_says_which_row_reads_it(tmp_path):
+    assert build(tmp_path) == 0
+    text = (tmp_path / "sheet.rst").read_text()
+    assert list_table(text, "PAE order under the signal")[1:] == [
+        [corner, logged("medium", corner, "pae_order"), logged("low", corner, "pae_order")] for corner in CORNERS]
+    assert "No row reads the medium ratio. No row reads the low ratio." in text
+    assert build(tmp_path, config=CONFIG + PAE_ORDER_ROW) == 0
+    text = (tmp_path / "sheet.rst").read_text()
+    assert "The medium ratio is also the figure of the row order. No row reads the low ratio." in text
+
+
+@pytest.mark.parametrize("damage", ["no bench", "no corner", "no log", "no curve", "garbled figure",
+                                    "empty figure", "figure twice", "wrong mode", "garbled curve",
+                                    "curve without its header"])
+def test_damaged_mode_run_fails_and_writes_nothing(tmp_path, damage):
+    spec = write_run(tmp_path / "spec")
+    folder = spec / "model_med" / "ss_cold"
+    log = folder / "command.log"
+    if damage == "no bench":
+        for corner in CORNERS:
+            for name in ("command.log", "pae_curve.csv"):
+                (spec / "model_low" / corner / name).unlink()
+            (spec / "model_low" / corner).rmdir()
+        (spec / "model_low").rmdir()
+    elif damage == "no corner":
+        for name in ("command.log", "pae_curve.csv"):
+            (spec / "model" / "ff_hot" / name).unlink()
+        (spec / "model" / "ff_hot").rmdir()
+    elif damage == "no log":
+        log.unlink()
+    elif damage == "no curve":
+        (folder / "pae_curve.csv").unlink()
+    elif damage == "garbled figure":
+        log.write_text(log.read_text().replace("psat_dbm = 16.3100", "psat_dbm = 16.31x"))
+    elif damage == "empty figure":
+        log.write_text(log.read_text().replace("psat_dbm = 16.3100", "psat_dbm ="))
+    elif damage == "figure twice":
+        log.write_text(log.read_text() + "psat_dbm = 16.0000\n")
+    elif damage == "wrong mode":
+        log.write_text(log_text("high", "ss_cold"))
+    elif damage == "garbled curve":
+        (folder / "pae_curve.csv").write_text(curve_text("medium").replace("-5.0,", "-5.0,,"))
+    else:
+        (folder / "pae_curve.csv").write_text("\n".join(curve_text("medium").splitlines()[2:]) + "\n")
+    assert build(tmp_path, spec=spec) == 1
+    assert (tmp_path / "sheet.rst").read_text().endswith("\nold\n")
+
+
+def curve(points):
+    """A pae_curve as read_curve returns it, from (output dBm, supply mW) points."""
+    pout, supply = np.array(points, dtype=float).T
+    return np.array([pout, np.ones_like(pout), np.ones_like(pout), supply])
+
+
+def test_each_mode_serves_up_to_its_own_evm_limit():
+    grid = np.arange(-20.0, 17.0, 1.0)
+    curves = {"low": curve([(p, 10) for p in grid[grid <= 4]]), "medium": curve([(p, 30) for p in grid[grid <= 11]]),
+              "high": curve([(p, 60) for p in grid])}
+    limits = {"low": 2.0, "medium": 8.5, "high": 14.0}
+    assert datasheet.selection(limits, curves) == [(-20.0, 2.0, "low"), (2.0, 8.5, "medium"), (8.5, 14.0, "high")]
+    assert datasheet.selection(dict(limits, medium=None), curves) == [(-20.0, 2.0, "low"), (2.0, 14.0, "high")]
+    assert datasheet.selection(dict.fromkeys(limits), curves) == []
+
+
+def test_overlapping_modes_name_the_one_with_less_supply():
+    # low mode's supply rises by 2 mW a dB and passes medium mode's flat 30 mW at -10 dBm
+    grid = np.arange(-20.0, 17.0, 1.0)
+    curves = {"low": curve([(p, 10 + 2 * (p + 20)) for p in grid[grid <= 4]]),
+              "medium": curve([(p, 30) for p in grid[grid <= 11]]), "high": curve([(p, 60) for p in grid])}
+    limits = {"low": 2.0, "medium": 8.5, "high": 14.0}
+    pieces = datasheet.selection(limits, curves)
+    assert [mode for *_, mode in pieces] == ["low", "medium", "high"]
+    assert np.array([piece[:2] for piece in pieces]) == pytest.approx(np.array([[-20, -10], [-10, 8.5], [8.5, 14]]))
+
+    # the crossing falls between curve points, at -9.5 dBm
+    curves["medium"] = curve([(p, 31) for p in grid[grid <= 11]])
+    assert datasheet.selection(limits, curves)[0][1] == pytest.approx(-9.5)
+
+    # high mode draws less than medium mode's 31 mW above 29/6 dBm, and is named there although
+    # medium mode still meets EVM
+    curves["high"] = curve([(p, 60 - 6 * max(p, 0.0)) for p in grid])
+    pieces = datasheet.selection(limits, curves)
+    assert [mode for *_, mode in pieces] == ["low", "medium", "high"]
+    assert pieces[1][1] == pytest.approx(5.0 - 1 / 6)
+
+
+def test_supply_past_the_last_curve_point_follows_its_last_step():
+    steps = curve([(-1, 8), (0, 10), (1, 13)])
+    assert datasheet.supply_at(steps, 0.5) == pytest.approx(11.5)
+    assert datasheet.supply_at(steps, 1.4) == pytest.approx(14.2)
+
+
+def test_overlap_through_the_datasheet(tmp_path):
+    spec = write_run(tmp_path / "spec", supply={"low": lambda pout: 10 + 2 * (pout + 20)})
+    assert build(tmp_path, spec=spec) == 0
+    assert list_table((tmp_path / "sheet.rst").read_text(), "Mode selection at tt")[1:] == [
+        ["-20.00 to -10.00", "low", "10.0 to 30.0"], ["-10.00 to 8.50", "medium", "30.0 to 30.0"],
+        ["8.50 to 14.00", "high", "60.0 to 60.0"]]

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from modes_run import write_run
 from pa import plots
 from rawfile import write_raw
 
@@ -43,3 +44,31 @@ def test_phase_unwraps_past_half_a_turn(tmp_path):
 def test_missing_run_fails(tmp_path, capsys):
     assert plots.main(["--spec", str(tmp_path), "--source", "none", "--out", str(tmp_path), "wake"]) == 1
     assert plots.main(["--spec", str(tmp_path), "--source", "none", "--out", str(tmp_path), "nothing"]) == 1
+
+
+def test_pae_modes_plot_from_a_synthetic_run(tmp_path):
+    spec = write_run(tmp_path / "spec")
+    assert plots.main(["--spec", str(spec), "--source", "a test run", "--out", str(tmp_path), "pae_modes"]) == 0
+    image = (tmp_path / "pae_modes.png").read_bytes()
+    assert image[:8] == b"\x89PNG\r\n\x1a\n"
+    assert int.from_bytes(image[16:20], "big") == 600 and int.from_bytes(image[20:24], "big") == 380
+
+
+def test_pae_modes_plot_needs_every_mode(tmp_path):
+    spec = write_run(tmp_path / "spec")
+    (spec / "model_low" / "tt" / "pae_curve.csv").unlink()
+    assert plots.main(["--spec", str(spec), "--source", "r", "--out", str(tmp_path), "pae_modes"]) == 1
+    write_run(spec)
+    log = spec / "model_med" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("psat_dbm = 16.3000", "psat_dbm = sixteen"))
+    assert plots.main(["--spec", str(spec), "--source", "r", "--out", str(tmp_path), "pae_modes"]) == 1
+    assert not (tmp_path / "pae_modes.png").exists()
+
+
+def test_evm_split_adds_the_crossing():
+    curve = np.array([[0.0, 1.0, 2.0, 3.0], [1.0, 2.0, 3.0, 4.0], [1.0, 2.0, 4.0, 6.0], [9.0, 9.0, 9.0, 9.0]])
+    pout, efficiency, met, past = plots.evm_met(curve, 3.0)
+    assert pout == pytest.approx([0.0, 1.0, 1.5, 2.0, 3.0])
+    assert efficiency == pytest.approx([1.0, 2.0, 2.5, 3.0, 4.0])
+    assert list(met) == [True, True, True, False, False]
+    assert list(past) == [False, False, True, True, True]

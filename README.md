@@ -76,7 +76,7 @@ inductor model, and they stay outside the drawn core.
 | `signoff sim signoff/pa.toml model --corner tt` | fits the high-mode model at one corner, checks it against a second transistor run and prints EVM, mask margin, ACPR and PAE under the signal, and writes pae_curve.csv (under a minute on one thread) |
 | `signoff sim signoff/pa.toml model_med --corner tt` | the same in medium mode (`model_low` in low mode), with the next higher mode's PAE at this mode's EVM-limited output power (about a minute) |
 | `make crossings` | each block's shortest bench, stress_wake and the model bench at the eight corner crossings, the replica current swept over VDDPA at every process and temperature, and the tone bench over 30 mismatch samples at ff_hot_low_vdd, outside CI, recorded in doc/crossings.rst |
-| `make plots datasheet RUN=... RUN_NAME=...` | redraws the datasheet's plots and its figures table (doc/datasheet.rst), and the main-results table of this README, from the run folder of a whole `signoff run signoff/pa.toml` |
+| `make plots datasheet RUN=... RUN_NAME=...` | redraws the datasheet's plots, its figures table and its tables of the modes under the signal (doc/datasheet.rst), and the main-results table of this README, from the run folder of a whole `signoff run signoff/pa.toml` |
 | `.ci/run` | installs what the checks use and runs `make check` with an empty HOME |
 
 ## Tools
