@@ -120,7 +120,7 @@ check: gmid test
 # the replica current is swept over VDDPA at every process and temperature, and
 # the tone bench is sampled at the fast low-supply crossing.
 CROSSINGS = ss_cold_rc_typ ff_hot_low_vdd ss_cold_rc_low ff_hot_rc_high ss_hot_rc_low ff_cold_high_vdd tt_low_vdd tt_high_vdd
-CROSSING_BENCHES = startup loop ac tone stress stress_wake wake model
+CROSSING_BENCHES = startup loop ac tone stress stress_wake wake model model_med model_low
 CROSSING_JOBS ?= 3
 SUPPLY_CORNERS = tt ss_cold ss_hot ff_hot ff_cold_high_vdd
 MISMATCH_CROSSING = ff_hot_low_vdd

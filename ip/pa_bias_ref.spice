@@ -125,7 +125,7 @@ XMS9 tsense vss vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.1
 * VBIAS REPLICA
 * XMO1 copies the diode stack into XMO3, so the large replica mirror never
 * loads the reference. XMP4's finger count against XMO3's sets the scale.
-* The always-on replica is one of the unit's 6 um fingers beside 3 um of
+* The always-on replica is two of the unit's 6 um fingers beside 6 um of
 * nfet_01v8_lvt, under a cascode whose gate is rcas, the vcas copy of the
 * replica stack, so the replica's drain sits near the unit's midp and vbias
 * is defined from bias_en on, while vcas is still 0 V.
@@ -138,24 +138,22 @@ XMO1 odrn tgate vss vss sky130_fd_pr__nfet_01v8 W=64 L=2 nf=32 ad=9.28 as=9.86 p
 XMO2 ogate kgate odrn vss sky130_fd_pr__nfet_g5v0d10v5 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMO3 ogate ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=64 L=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ L=4 for matching
 XMO4 ogate ben vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP4 vbias ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=88 L=4 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96 $ scale, 22 fingers against XMO3's 16
-XMC1 vbias rcas rmid vss sky130_fd_pr__nfet_g5v0d10v5 W=50 L=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ the unit's cascode density
-XMR1 rmid vbias vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one of the unit's 6 um fingers
-XMR4 rmid vbias vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of XMR1, for the process slope
+XMP4 vbias ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=176 L=4 nf=44 ad=25.52 as=26.68 pd=188.76 ps=197.34 $ 44 fingers against XMO3's 16; with half the replica the gain dipped 1.4 dB through a mode step
+XMC1 vbias rcas rmid vss sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ the unit's cascode density
+XMR1 rmid vbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ two of the unit's 6 um fingers
+XMR4 rmid vbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ half of XMR1, for the process slope
 
 * MODE SCALE
 * The mode sets the units' density through the cells' own cascode gates, so
-* the bias ramps with cg and never ahead of it. XMC2 and its pair add twice
-* the replica's width as cg2 rises, and XMW1 and XMW2 add 10 and 4 fingers
-* of current once cg2 and cg4 pass vbias by a native threshold. Low mode
-* runs 22 mirror fingers into 9 um of replica, medium 32 into 27 um and high
-* 36 into 27 um, so 1.83, 0.89 and 1 times high mode's density.
-XMC2 vbias cg2 rmid2 vss sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ twice XMC1
-XMR1B rmid2 vbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ twice XMR1
-XMR4B rmid2 vbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ twice XMR4
-XMP7 imed ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=40 L=4 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-XMW1 imed cg2 vbias vss sky130_fd_pr__nfet_05v0_nvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMP8 ihigh ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* the bias ramps with cg and never ahead of it. XMC2 and its pair add the
+* replica's width again as cg2 rises, and XMW2 adds 4 fingers of current once
+* cg4 passes vbias by a native threshold. Low mode runs 44 mirror fingers into
+* 18 um of replica, medium 44 into 36 um and high 48 into 36 um, so 1.83,
+* 0.92 and 1 times high mode's density.
+XMC2 vbias cg2 rmid2 vss sky130_fd_pr__nfet_g5v0d10v5 W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ as XMC1
+XMR1B rmid2 vbias vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as XMR1
+XMR4B rmid2 vbias vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as XMR4
+XMP8 ihigh ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=16 L=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 fingers, high mode's 48 against medium's 44
 XMW2 ihigh cg4 vbias vss sky130_fd_pr__nfet_05v0_nvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMN4 vbias benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

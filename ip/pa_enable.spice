@@ -24,5 +24,5 @@ XMN4 on onb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 
 
 * CASCODE GATE SWITCHES
 XMS1 vcas on cg vss sky130_fd_pr__nfet_g5v0d10v5 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ source follower while on ramps, so cg current scales with its load
-XMS2 cg onb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMS2 cg onb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, so cg falls over about 15 ns and the replica loop keeps up
 .ends pa_enable
