@@ -431,3 +431,43 @@ At ss the density trades OP1dB against EVM: less density raises OP1dB but takes 
 the 2.0% design target before ss_hot_rc_low reaches 14.5 dBm, and a lower load line does the same
 for a smaller gain. No copy met both targets, so the design is unchanged, and the OP1dB target at
 that crossing stands in ``signoff/pending`` with 13.87 dBm, over the specification's 13 dBm.
+
+Mode step under 3 dB with the first densities
+---------------------------------------------
+
+With low mode at 2 times and medium at 0.67 times high mode's density, medium mode's gain stood
+only 2.0 dB over low mode's at tt, 2.1 dB at ff_hot, 2.5 dB at ss_hot and 2.9 dB at ss_cold (ac
+bench at every locked corner, extracted core), under the specification's 3 dB mode step. Low mode
+was brought down to 1.83 times and medium up to 0.81 and then 0.92 times, which leaves a step of
+about 4.8 dB (Design notes, section The mode-set bias).
+
+Gain dip through a mode step
+----------------------------
+
+The first mode-set bias had a 9 um replica segment on cg2, a current step on cg2 and one on cg4,
+and pa_enable's 10 um cg pull-down. Through the medium to low step the gain fell 3.7 dB under low
+mode's settled gain at tt, and 2.7 dB through the high to low step (wake bench, row
+mode_step_gain, 1 dB). cg2 fell in about 3 ns, the 2x cells stopped at once, and vbias took about
+5 ns a time constant to rise to low mode's level, so the 1x unit ran at medium mode's density for
+several windows. The current step on cg2 made it worse, because its native switch opened near
+1.2 V, before the cascodes, and pulled vbias the wrong way first.
+
+Runs on copies, all at tt: a 1 um pull-down alone gave 2.39 dB; with the cg2 current step folded
+into a second segment as well, 1.37 dB, and 0.91 dB on the way up from low to medium; pull-downs
+of 0.5 um, and of 0.42 um at L 1 um, let cg4 fall so slowly that the 4x cells still conducted in
+medium mode's settled window (medium read 8.60 and 12.47 dB against 7.68 dB). The fix is the
+second segment, a replica twice as wide at the same densities (a faster loop) and the 1 um
+pull-down: 0.82, 0.88, 0.60 and 0.57 dB at tt, ss_cold, ss_hot and ff_hot (wake bench on a copy
+equal to commit 3229245).
+
+Medium-mode PAE at 3 dBm
+------------------------
+
+The 8% stretch row pae_medium stayed near 4.3% at tt at every medium density tried: 4.30, 4.31,
+4.37 and 4.38% at 0.72, 0.81, 0.89 and 1.0 times high mode's density (tone_med bench on copies of
+commit e8cd132), against 4.45% before the modes had densities of their own. At 3 dBm the three
+units already run deep in class AB, and the supply rises from 24 mW quiescent to about 38 mW, so a
+lower quiescent buys little. Reaching 8% would take about 20 mW of supply at 3 dBm with 7 dB of
+gain, less than the quiescent alone at any density that keeps the 3 dB mode step, and medium
+mode's EVM at 3 dBm is 4.4% at tt anyway (model_med), over the specification's 2.51%. The row
+stays open in ``signoff/pending``.
