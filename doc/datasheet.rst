@@ -194,7 +194,7 @@ LVS. The core is 417 um by 96 um (39,918 um2).
 Figures
 -------
 
-Every figure below is from the signoff run of make signoff on commit 8f85eb4, extracted core. A cell gives the worst value at that corner over its temperatures and over the mismatch samples where the row asks for them. An empty cell is a corner that the row does not name.
+Every figure below is from the signoff run of make signoff on commit db2a003, extracted core. A cell gives the worst value at that corner over its temperatures and over the mismatch samples where the row asks for them. An empty cell is a corner that the row does not name.
 
 .. list-table::
    :header-rows: 1
@@ -209,28 +209,28 @@ Every figure below is from the signoff run of make signoff on commit 8f85eb4, ex
    * - gain_high: high-mode transducer gain at 2.45 GHz, 100 ohm differential source and load
      - at least 10 dB
      - extracted core
-     - 15.516
-     - 17.119
-     - 15.353
-     - 14.06
+     - 15.508
+     - 17.274
+     - 15.347
+     - 14.025
    * - op1db_high: high-mode output power at 1 dB compression into 100 ohm differential
      - at least 13 dBm
      - extracted core
-     - 17.04
-     - 16.145
-     - 14.728
-     - 16.925
+     - 17.049
+     - 15.887
+     - 14.746
+     - 16.982
    * - pae_op1db: power-added efficiency at the high-mode OP1dB, all supplies counted
      - at least 15 %
      - extracted core
-     - 34.03
-     - 34.623
-     - 27.266
-     - 30.728
+     - 33.748
+     - 33.238
+     - 27.032
+     - 30.6
    * - pae_medium: medium-mode PAE at 3 dBm output
      - at least 8 % (stretch)
      - extracted core
-     - 4.4547
+     - 4.3133
      - 
      - 
      - 
@@ -244,87 +244,87 @@ Every figure below is from the signoff run of make signoff on commit 8f85eb4, ex
    * - stress: least margin of any device to its rated voltage under full drive (+8 dBm available), every mode, power-down, and power-down with VDD18 at 0 V
      - at least 0 V
      - extracted core
-     - 0.344
-     - 0.2312
-     - 0.2979
-     - 0.4505
+     - 0.2839
+     - 0.1765
+     - 0.232
+     - 0.3775
    * - balance: gain balance between the two halves of the high-mode amplifier, every mismatch sample
      - at most 0.5 dB
      - extracted core
-     - 0.1846
+     - 0.14881
      - 
      - 
      - 
    * - function_typical: the sequencer wakes the amplifier and steps it through high, medium and low mode; least gain step between modes
      - at least 3 dB
      - extracted core
-     - 7.1685
+     - 5.0333
      - 
      - 
      - 
    * - function: the same whole-circuit run at every corner
      - at least 3 dB
      - extracted core
-     - 7.1685
-     - 7.2267
-     - 7.1071
-     - 7.1511
+     - 5.0333
+     - 5.6056
+     - 5.4962
+     - 5.0391
    * - wakeup: power-down release to high-mode gain within 0.5 dB of its final value, sequencer co-simulated
      - at most 1000 ns
      - extracted core
-     - 620.41
-     - 653.06
-     - 680.82
-     - 595.92
+     - 610.61
+     - 643.27
+     - 671.02
+     - 592.65
    * - startup: self-biased reference within 2% of its final current after enable and after a slow supply ramp
      - at most 300 ns
      - extracted core
-     - 103.64
-     - 142.74
-     - 181.22
-     - 135.51
+     - 104.45
+     - 135.96
+     - 184.61
+     - 137.56
    * - pd_current: power-down current from every supply of the macro, the worse of VDD18 up and VDD18 at 0 V
      - at most 10 uA
      - extracted core
      - 
      - 
      - 
-     - 5.6864
+     - 5.6863
    * - quiescent: high-mode quiescent power from every supply of the macro
      - at most 80 mW
      - extracted core
-     - 50.569
+     - 51.839
      - 
      - 
      - 
    * - evm: 80 MHz 256-QAM 802.11ax EVM at 3 dBm average output, high mode, from the model
      - at most 2.51 %
      - model
-     - 1.3823
-     - 1.3317
-     - 1.9192
-     - 1.6173
+     - 1.3912
+     - 1.3524
+     - 1.9207
+     - 1.642
    * - mask: 802.11ax 80 MHz spectral mask margin at 41 MHz offset, 12 dBm average output, high mode, from the model
      - at least 0 dB (stretch)
      - model
-     - 5.3176
-     - 5.148
-     - 3.9468
-     - 5.6501
+     - 5.3122
+     - 5.031
+     - 3.9497
+     - 5.6577
    * - model_op1db: model OP1dB against the transistors, absolute difference
      - at most 0.5 dB
      - model
-     - 0.0968
-     - 0.2249
-     - 0.0921
-     - 0.1603
+     - 0.0942
+     - 0.2043
+     - 0.0828
+     - 0.1651
    * - model_gain: model gain at compression against the transistors, absolute difference
      - at most 0.5 dB
      - model
-     - 0.0026
-     - 0.0025
-     - 0.0076
-     - 0.0062
+     - 0.0031
+     - 0.0017
+     - 0.0067
+     - 0.0069
    * - seq_bench: self-checking sequencer bench against its reference model
      - at most 0
      - RTL in Icarus
@@ -367,59 +367,466 @@ Every figure below is from the signoff run of make signoff on commit 8f85eb4, ex
      - 0
      - 0
      - 0
+   * - mode_step_gain: largest gain excursion outside the two settled gains through the six steps between high, medium and low mode, the two-bit steps with their bits 30 ns apart through 11 and through 00
+     - at most 1 dB
+     - extracted core
+     - 0.8156
+     - 0.8753
+     - 0.6017
+     - 0.5733
    * - stress_sequence: least margin of any device to its rated voltage through a sequenced wake-up and power-down in high mode at full drive (+8 dBm available)
      - at least 0 V
      - extracted core
-     - 0.3021
-     - 0.2243
-     - 0.2243
-     - 0.3962
+     - 0.2198
+     - 0.1686
+     - 0.1686
+     - 0.2584
    * - stress_temperatures: least margin of any device to its rated voltage under full drive, every mode and power-down, at -40 C and 85 C
      - at least 0 V
      - extracted core
-     - 0.3084
-     - 0.2312
-     - 0.2312
-     - 0.4058
+     - 0.2513
+     - 0.1765
+     - 0.1765
+     - 0.3481
    * - op1db_mismatch: high-mode OP1dB at every one of 30 fixed-seed mismatch samples, every corner
      - at least 13 dBm
      - extracted core
-     - 16.887
-     - 15.217
-     - 13.772
-     - 16.516
+     - 16.926
+     - 15.193
+     - 14.39
+     - 16.661
    * - replica_mismatch: sigma over mean of the vbias replica current over 30 fixed-seed mismatch samples, every corner
      - at most 0.015
      - extracted core
-     - 0.0099807
-     - 0.013374
-     - 0.0077883
-     - 0.0077459
+     - 0.0099856
+     - 0.013389
+     - 0.007785
+     - 0.0077434
    * - quiescent_corners: high-mode quiescent power from every supply of the macro, design target at every corner
      - at most 100 mW (stretch)
      - extracted core
-     - 50.569
-     - 46.883
-     - 48.536
-     - 57.217
+     - 51.839
+     - 49.134
+     - 49.664
+     - 58.47
    * - vcas_loop: least phase margin of the vcas follower loop, probed between sense and force, with no cell, the 1x cell and every cell on
      - at least 45 deg
      - extracted core
-     - 69.99
-     - 133.49
-     - 82.813
-     - 63.024
+     - 70.005
+     - 133.48
+     - 82.905
+     - 62.994
    * - ref_loop: least phase margin of the transistor reference (vbias) and the threshold reference (vcas) loops
      - at least 45 deg
      - extracted core
-     - 68.501
-     - 76.197
-     - 65.048
-     - 64.256
+     - 68.497
+     - 76.19
+     - 65.042
+     - 64.252
+   * - model_gain_med: medium-mode model gain at compression against the transistors, absolute difference
+     - at most 0.5 dB
+     - model
+     - 0.0078
+     - 0.0046
+     - 0.0075
+     - 0.0025
+   * - model_gain_low: low-mode model gain at compression against the transistors, absolute difference
+     - at most 0.5 dB
+     - model
+     - 0.0008
+     - 0.0013
+     - 0.0018
+     - 0.0027
+   * - gain_low: low-mode small-signal gain at 2.45 GHz, one unit on at low mode's own density
+     - at least 0 dB
+     - extracted core
+     - 2.6157
+     - 3.8046
+     - 2.1773
+     - 1.1202
    * - evm_limited_power: high-mode average output power at which the model's EVM reaches 2.51%, design target at every corner
      - at least 8 dBm (stretch)
      - model
-     - 9.8638
-     - 9.6655
-     - 5.9067
-     - 9.7905
+     - 9.8579
+     - 9.5386
+     - 5.9038
+     - 9.7788
+   * - pae_order_med: medium-mode PAE over high-mode PAE under the 802.11ax signal at medium mode's EVM-limited output power, from the model
+     - at least 1
+     - model
+     - 1.5248
+     - 1.4767
+     - 1.5507
+     - 1.4302
+   * - pae_order_med_aim: medium-mode PAE over high-mode PAE at medium mode's EVM-limited output power, design target at every corner
+     - at least 1.5 (stretch)
+     - model
+     - 1.5248
+     - 1.4767
+     - 1.5507
+     - 1.4302
+
+Modes under the 802.11ax signal
+-------------------------------
+
+Every figure in this section is from the signoff run of make signoff on commit db2a003, extracted core. It comes from the model of each mode (benches model_low, model_med and model), fitted at each corner to transistor runs on the extracted core of pa_core, under the 80 MHz 256-QAM 802.11ax signal of the evm row. The EVM-limited output is the mean output power at 2.51% EVM, the mask-limited output is the mean output at 0 dB margin to the 802.11ax 80 MHz spectral mask, and the supply power is the mean power drawn from every supply of the macro. A figure that the model did not reach is marked not reached.
+
+.. list-table:: Modes at tt
+   :header-rows: 1
+
+   * - mode
+     - from
+     - EVM-limited output (dBm)
+     - mask-limited output (dBm)
+     - Psat (dBm)
+     - OP1dB (dBm)
+     - PAE at the mask limit (%)
+     - PAE at the EVM limit (%)
+     - supply at the EVM limit (mW)
+   * - low
+     - model
+     - -7.9019
+     - 4.8042
+     - 10.0896
+     - -1.3986
+     - -0.6214
+     - 0.2697
+     - 23.8239
+   * - low
+     - Table 1
+     - 11.8
+     - 16.9
+     - 17.9
+     - 16.5
+     - 1.0
+     - 0.9
+     - not given
+   * - medium
+     - model
+     - -3.6421
+     - 12.7476
+     - 17.3744
+     - 15.9947
+     - 19.4138
+     - 1.2022
+     - 29.8040
+   * - medium
+     - Table 1
+     - 15.6
+     - 20.6
+     - 21.5
+     - 20.5
+     - 4.7
+     - 1.7
+     - not given
+   * - high
+     - model
+     - 9.8579
+     - 14.0786
+     - 18.8839
+     - 17.1418
+     - 24.1920
+     - 12.7976
+     - 73.3838
+   * - high
+     - Table 1
+     - 17.7
+     - 22.7
+     - 23.4
+     - 21.0
+     - 6.5
+     - 2.2
+     - not given
+
+.. list-table:: Modes at ss_cold
+   :header-rows: 1
+
+   * - mode
+     - from
+     - EVM-limited output (dBm)
+     - mask-limited output (dBm)
+     - Psat (dBm)
+     - OP1dB (dBm)
+     - PAE at the mask limit (%)
+     - PAE at the EVM limit (%)
+     - supply at the EVM limit (mW)
+   * - low
+     - model
+     - -9.0894
+     - 3.6245
+     - 9.5811
+     - -2.3643
+     - 0.7663
+     - 0.3031
+     - 22.0214
+   * - low
+     - Table 1
+     - 11.8
+     - 16.9
+     - 17.9
+     - 16.5
+     - 1.0
+     - 0.9
+     - not given
+   * - medium
+     - model
+     - 0.6694
+     - 12.1880
+     - 17.1599
+     - 14.3733
+     - 20.0168
+     - 3.2565
+     - 31.4710
+   * - medium
+     - Table 1
+     - 15.6
+     - 20.6
+     - 21.5
+     - 20.5
+     - 4.7
+     - 1.7
+     - not given
+   * - high
+     - model
+     - 9.5386
+     - 13.9321
+     - 18.7478
+     - 15.9978
+     - 26.0241
+     - 13.1660
+     - 66.8122
+   * - high
+     - Table 1
+     - 17.7
+     - 22.7
+     - 23.4
+     - 21.0
+     - 6.5
+     - 2.2
+     - not given
+
+.. list-table:: Modes at ss_hot
+   :header-rows: 1
+
+   * - mode
+     - from
+     - EVM-limited output (dBm)
+     - mask-limited output (dBm)
+     - Psat (dBm)
+     - OP1dB (dBm)
+     - PAE at the mask limit (%)
+     - PAE at the EVM limit (%)
+     - supply at the EVM limit (mW)
+   * - low
+     - model
+     - -10.2896
+     - 0.7544
+     - 7.3075
+     - -3.6903
+     - -1.1169
+     - 0.1458
+     - 21.2576
+   * - low
+     - Table 1
+     - 11.8
+     - 16.9
+     - 17.9
+     - 16.5
+     - 1.0
+     - 0.9
+     - not given
+   * - medium
+     - model
+     - -4.0845
+     - 10.1909
+     - 15.6999
+     - 11.7111
+     - 12.9338
+     - 1.1547
+     - 27.5944
+   * - medium
+     - Table 1
+     - 15.6
+     - 20.6
+     - 21.5
+     - 20.5
+     - 4.7
+     - 1.7
+     - not given
+   * - high
+     - model
+     - 5.9038
+     - 13.5015
+     - 18.1451
+     - 14.9716
+     - 23.0524
+     - 6.4158
+     - 58.7063
+   * - high
+     - Table 1
+     - 17.7
+     - 22.7
+     - 23.4
+     - 21.0
+     - 6.5
+     - 2.2
+     - not given
+
+.. list-table:: Modes at ff_hot
+   :header-rows: 1
+
+   * - mode
+     - from
+     - EVM-limited output (dBm)
+     - mask-limited output (dBm)
+     - Psat (dBm)
+     - OP1dB (dBm)
+     - PAE at the mask limit (%)
+     - PAE at the EVM limit (%)
+     - supply at the EVM limit (mW)
+   * - low
+     - model
+     - -7.9556
+     - 3.6382
+     - 8.7217
+     - -1.4853
+     - -2.7103
+     - 0.1010
+     - 26.8410
+   * - low
+     - Table 1
+     - 11.8
+     - 16.9
+     - 17.9
+     - 16.5
+     - 1.0
+     - 0.9
+     - not given
+   * - medium
+     - model
+     - -4.0972
+     - 12.1333
+     - 16.7052
+     - 15.1264
+     - 14.4655
+     - 0.8962
+     - 33.0794
+   * - medium
+     - Table 1
+     - 15.6
+     - 20.6
+     - 21.5
+     - 20.5
+     - 4.7
+     - 1.7
+     - not given
+   * - high
+     - model
+     - 9.7788
+     - 14.0396
+     - 18.6285
+     - 16.9911
+     - 21.6570
+     - 11.2668
+     - 80.8038
+   * - high
+     - Table 1
+     - 17.7
+     - 22.7
+     - 23.4
+     - 21.0
+     - 6.5
+     - 2.2
+     - not given
+
+The rows marked Table 1 are the three modes of the design in Characterization of a reconfigurable CMOS power amplifier with IEEE 802.11ax signals, Table 1. That design is in 130 nm CMOS and was simulated at schematic level with its own 802.11ax signal. Its output power at an ACPR of -20 dBc is given in our mask-limited column, and its PAE there in our PAE at the mask limit, but an ACPR limit and the spectral mask are different limits. It gives no supply power.
+
+.. list-table:: PAE order under the signal
+   :header-rows: 1
+
+   * - corner
+     - medium over high
+     - low over medium
+   * - tt
+     - 1.5248
+     - 0.5643
+   * - ss_cold
+     - 1.4767
+     - 0.7322
+   * - ss_hot
+     - 1.5507
+     - 0.4903
+   * - ff_hot
+     - 1.4302
+     - 0.2607
+
+Each ratio is a mode's PAE over the next higher mode's PAE under the signal, both at the lower mode's own EVM-limited output. This table is printed only and binds nothing. The medium ratio is also the figure of the rows pae_order_med and pae_order_med_aim. No row reads the low ratio.
+
+Mode selection
+~~~~~~~~~~~~~~
+
+A mode meets EVM at every mean output up to its EVM-limited output. At each mean output from the first point of the PAE curves (pae_curve.csv of each bench, in 1 dB steps) up to the highest EVM-limited output, the mode named is the one with the least mean supply power of those that meet EVM, with the supply interpolated linearly between the curve's points. When the supply rises from low to high mode, each mode serves from the previous mode's EVM-limited output up to its own. A mode whose EVM limit was not reached serves no range.
+
+.. list-table:: Mode selection at tt
+   :header-rows: 1
+
+   * - mean output (dBm)
+     - mode
+     - mean supply power (mW)
+   * - -20.00 to -7.90
+     - low
+     - 22.8 to 23.8
+   * - -7.90 to -3.64
+     - medium
+     - 28.1 to 29.8
+   * - -3.64 to 9.86
+     - high
+     - 53.3 to 73.4
+
+.. list-table:: Mode selection at ss_cold
+   :header-rows: 1
+
+   * - mean output (dBm)
+     - mode
+     - mean supply power (mW)
+   * - -20.00 to -9.09
+     - low
+     - 21.4 to 22.0
+   * - -9.09 to 0.67
+     - medium
+     - 26.3 to 31.5
+   * - 0.67 to 9.54
+     - high
+     - 51.9 to 66.9
+
+.. list-table:: Mode selection at ss_hot
+   :header-rows: 1
+
+   * - mean output (dBm)
+     - mode
+     - mean supply power (mW)
+   * - -20.00 to -10.29
+     - low
+     - 20.8 to 21.3
+   * - -10.29 to -4.08
+     - medium
+     - 25.8 to 27.6
+   * - -4.08 to 5.90
+     - high
+     - 50.9 to 58.7
+
+.. list-table:: Mode selection at ff_hot
+   :header-rows: 1
+
+   * - mean output (dBm)
+     - mode
+     - mean supply power (mW)
+   * - -20.00 to -7.96
+     - low
+     - 25.8 to 26.8
+   * - -7.96 to -4.10
+     - medium
+     - 31.5 to 33.1
+   * - -4.10 to 9.78
+     - high
+     - 59.7 to 80.9

@@ -45,7 +45,8 @@ the full rating of an nfet_01v8. The cross-coupled latch has a weak keeper (XMK)
 The switch driver's pull-up XMP4 is 0.42 um by 18 um, so cg ramps over 60 to 95 ns and the seven
 units draw under 1 mA from vcas when they switch on together (Design failures, section vcas droop
 when every cell turns on). The on switch XMS1 (40 um) is a source follower while its gate ramps, so
-the cg current scales with its load. XMS2 holds cg at vss while the cell is off.
+the cg current scales with its load. XMS2 holds cg at vss while the cell is off. It is 1 um wide,
+so cg falls over about 15 ns and the mode-set bias keeps up (The mode-set bias).
 
 pa_bias
 -------
@@ -85,7 +86,7 @@ resistor. A 5 V cascode (XMK2) keeps the thin drains under 1.95 V.
   far (R33). Once started only XMS9's leakage flows. The replica current settles within 2% in 104
   to 181 ns at the locked corners (startup row).
 
-XMO1 copies the reference into XMO3, and XMP4 (24 fingers against XMO3's 16) feeds the replica: two
+XMO1 copies the reference into XMO3, and XMP4 (44 fingers against XMO3's 16) feeds the replica: two
 of the unit's 6 um fingers (XMR1) beside 6 um of nfet_01v8_lvt (XMR4), under a cascode replica
 (XMC1) whose gate is rcas, the vcas copy of the replica stack. bias_en enables rcas, so vbias is
 defined from bias_en on while vcas is still at 0 V (R19). The lvt part sets the process slope: its
@@ -115,6 +116,109 @@ The replica current and vbias are:
 (startup bench ``iref_replica_ua`` and idle bench ``vbias_high_v``, sign-off run of commit
 8f85eb4). The current agrees within 0.1 uA between resistors high and low at one process and
 temperature (Corner crossings).
+
+The mode-set bias
+~~~~~~~~~~~~~~~~~
+
+On one load line the gain falls with the number of units on, so with one density for every mode
+low mode attenuated (-1.16 dB at tt, -2.62 dB at ff_hot in the sign-off run of commit 8f85eb4).
+The mode therefore sets the units' current density as well as the cells. The replica has a second
+segment, XMC2 with XMR1B and XMR4B, equal to the first, whose cascode gate is cg2 itself, and a
+current step of 4 mirror fingers (XMP8) that joins vbias through the native switch XMW2 on cg4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - cells on
+     - replica
+     - mirror fingers
+     - density against high mode
+   * - low (01)
+     - 1x
+     - 18 um
+     - 44
+     - 1.83
+   * - medium (10)
+     - 1x, 2x
+     - 36 um
+     - 44
+     - 0.92
+   * - high (11)
+     - 1x, 2x, 4x
+     - 36 um
+     - 48
+     - 1
+
+High mode keeps the density of the margin and ratings work: 48 fingers into 36 um is the earlier 24
+into 18 um. pa_core brings cg2 and cg4 out to pa_bias for this, and nothing else in the core
+changed for the modes except the cg pull-down (pa_enable). The mode code 00 and the wake-up before
+the cells come on run the replica at low mode's density.
+
+The scale follows the cascode gates rather than the enables (R42). Segment two conducts as the
+2x cells' cascodes do, because it is their cascode and input device at the same gate voltages, so
+as cg2 ramps the current moves from the 1x unit to the 2x units at a constant total. The current
+step on cg4 turns on once cg4 passes vbias by a native threshold, about when the 4x cascodes
+carry their current. What remains is the replica loop's own lag: vbias carries the gate feeds,
+the input network's DC blocks and XCV, and the first replica (one segment of 9 um, a current step
+on cg2 as well) lagged the cg ramps by about 5 ns. With cg falling in 3 ns the gain dipped 3.7 dB
+under low mode's through a medium to low step at tt (Design failures, section Gain dip through a
+mode step). The replica is now twice that width at the same densities, and pa_enable's XMS2 is
+1 um wide instead of 10, so cg falls over about 15 ns. A narrower XMS2 (0.5 um, or 0.42 um at
+L 1 um) let cg4 fall so slowly that the 4x cells still conducted in medium mode's settled window.
+
+Medium mode's density was chosen with the model_med bench on copies of commit e8cd132 whose
+second replica segment was 18 um and whose medium current step (XMP7, on cg2) had 4, 7, 10 or
+14 fingers, high mode unchanged (``signoff sim signoff/pa.toml model_med``, extracted core). A
+higher density flattens medium mode's AM-AM and AM-PM, so its EVM-limited output and its PAE there
+rise, while its PAE against high mode's at that output falls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - medium density
+     - EVM-limited output, tt
+     - PAE there, tt
+     - PAE against high mode, tt
+     - the same, ff_hot
+     - PAE at 3 dBm, CW (tone_med), tt
+   * - 0.72
+     - -9.36 dBm
+     - 0.37%
+     - 1.69
+     - 1.47
+     - 4.30%
+   * - 0.81
+     - -6.84 dBm
+     - 0.63%
+     - 1.64
+     - 1.49
+     - 4.31%
+   * - 0.89
+     - -4.44 dBm
+     - 1.04%
+     - 1.57
+     - 1.45
+     - 4.37%
+   * - 1.0
+     - -1.43 dBm
+     - 1.90%
+     - 1.45
+     -
+     - 4.38%
+
+At 0.81 the ratio was 1.64, 1.69 and 1.67 at tt, ss_cold and ss_hot, and at 0.89 it was 1.57,
+1.53 and 1.59. No density reached the 1.5 design target at ff_hot. We took the highest density
+that keeps 1.5 at the other three corners, about 0.9, and the two equal segments give 0.92.
+The 8% stretch row pae_medium (CW PAE at 3 dBm) does not move with the density, because at 3 dBm
+the supply current is the class-AB current under drive rather than the quiescent (Design
+failures, section Medium-mode PAE at 3 dBm).
+
+Low mode's density was set first, at 2 times on a copy with medium at 0.67, which broke the 3 dB
+mode step (medium over low by 2.0 dB at tt and 2.1 dB at ff_hot, ac bench), so low came down to
+1.83 and medium went up. At 1.83 the 1x unit's input device in low mode kept 0.176 V of margin
+at ss_cold at -40 C (stress bench on commit e8cd132), over the 0.15 V design target, and low mode
+amplifies at every locked corner.
 
 The threshold reference sets vcas alone (R30). Its current is a 5 V nfet's Vgs (XMN1) over a
 res_high_po resistor (XR1), 30.4 uA at tt (startup bench, sign-off run), and it follows the
@@ -198,7 +302,8 @@ pa_core
 -------
 
 pa_core holds the seven units in the order 4 2 4 1 4 2 4 (xu4a xu2a xu4b xu1 xu4c xu2b xu4d) and the
-three enable drivers, repeated as instances rather than with m=. It is drawn with gdstk (Layout of
+three enable drivers, repeated as instances rather than with m=. Its met5 cg2 and cg4 buses are
+pins, which pa_top takes to the mode-set bias in pa_bias. It is drawn with gdstk (Layout of
 pa_core), and every row of signoff/pa.toml runs on its extraction. The drain straps meet each
 cascode drain strip at two contact stacks and climb on met4, which holds the drain-to-source
 wiring at 7.4 fF a unit side and keeps mu at or above 1 (Extracted core).
