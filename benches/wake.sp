@@ -24,16 +24,16 @@ Rloadn rfoutn 0 50
 * first bit changes 2.5 ns before a clock edge. In 10 to 01 bit 1 drops 30 ns
 * after bit 0 rises, and in 01 to 10 bit 1 rises 30 ns after bit 0 drops, so
 * the synchronised bus holds 11 and then 00 for two samples. A mode is held
-* 275 ns when cells turn off (325 ns through 11) and 475 ns when they turn on
-* (525 ns through 00), which leaves at least 18 ns between 0.01 dB settling and
-* the 100 ns settled window at the four corners.
+* 375 ns when cells turn off (425 ns through 11) and 475 ns when they turn on
+* (525 ns through 00). cg falls over tens of ns at ss_hot, and with 275 ns the
+* 4x cells were still turning off at the start of medium mode's settled window.
 Vclk clk_src 0 pulse(0 {vdd_logic} 12.5n 100p 100p 12.4n 25n)
 Vrst rst 0 pwl(0 0 50n 0 50.1n {vdd_logic})
 Vpd pd 0 pwl(0 {vdd_logic} 300n {vdd_logic} 300.1n 0)
-Vmode0 mode0 0 pwl(0 {vdd_logic} 1185n {vdd_logic} 1185.1n 0 1460n 0 1460.1n {vdd_logic}
-+ 2535n {vdd_logic} 2535.1n 0 3060n 0 3060.1n {vdd_logic})
-Vmode1 mode1 0 pwl(0 {vdd_logic} 1490n {vdd_logic} 1490.1n 0 1785n 0 1785.1n {vdd_logic}
-+ 2260n {vdd_logic} 2260.1n 0 2565n 0 2565.1n {vdd_logic})
+Vmode0 mode0 0 pwl(0 {vdd_logic} 1185n {vdd_logic} 1185.1n 0 1560n 0 1560.1n {vdd_logic}
++ 2835n {vdd_logic} 2835.1n 0 3360n 0 3360.1n {vdd_logic})
+Vmode1 mode1 0 pwl(0 {vdd_logic} 1590n {vdd_logic} 1590.1n 0 1985n 0 1985.1n {vdd_logic}
++ 2460n {vdd_logic} 2460.1n 0 2865n 0 2865.1n {vdd_logic})
 
 * SEQUENCER INPUT BUFFERS
 xclkbuf clk_src 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__buf_2
@@ -62,7 +62,7 @@ xdut rfinp rfinn rfoutp rfoutn bias_en cas_en en1 en2 en4 vdd18 vddpa 0 pa_top
 
 .control
 save v(srcp) v(srcn) v(rfoutp) v(rfoutn) v(pd) v(mode0) v(mode1) v(en4)
-tran 25p 3535n 0 25p
+tran 25p 3835n 0 25p
 write wake.raw
 .endc
 .end

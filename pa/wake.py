@@ -23,6 +23,7 @@ STEPS = (
 # The sequencer's filter passes no code held for less than two 40 MHz periods,
 # so bit changes closer than this belong to one step.
 SKEW = 50e-9
+SETTLED_DRIFT_DB = 0.05  # a settled window that moves more is still inside its step
 
 
 @dataclass
@@ -158,8 +159,13 @@ def measure(plot, f0, settle, periods, band_db=0.5):
                                f"{(stop - step.last) * 1e9:.1f} ns, less than the settled window")
 
     # SETTLED GAINS
-    settled = [gain_db(time, source, output, f0, steps[0].first - settle, steps[0].first)]
-    settled += [gain_db(time, source, output, f0, stop - settle, stop) for stop in ends]
+    settled = []
+    for stop in [steps[0].first] + ends:
+        drift = float(np.ptp(gain_trace(time, source, output, f0, stop - settle, stop, periods)[2]))
+        if drift > SETTLED_DRIFT_DB:
+            raise MeasureError(f"the gain moves {drift:.3f} dB in the settled window ending at "
+                               f"{stop * 1e9:.1f} ns, so the mode is held too short")
+        settled.append(gain_db(time, source, output, f0, stop - settle, stop))
     high, medium, low = settled[0], settled[1], settled[2]
 
     # WAKE-UP

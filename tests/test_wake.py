@@ -115,6 +115,13 @@ def test_dip_gives_its_depth(tmp_path, capsys, step, start, burst_db, name, dept
             assert figures[f"excursion_{other}_db"] == pytest.approx(0.0, abs=0.02)
 
 
+def test_settled_window_still_moving_fails(tmp_path, capsys):
+    # The medium gain is still 0.3 dB high for the first 20 ns of its settled window.
+    code, figures = run(tmp_path, capsys, bench(bursts=[(1410e-9, 1430e-9, 8.3)]))
+    assert code == 1
+    assert figures == {}
+
+
 def test_overshoot_gives_its_height(tmp_path, capsys):
     code, figures = run(tmp_path, capsys, bench(bursts=[(3320e-9, 3345e-9, 14.5)]))
     assert code == 0
