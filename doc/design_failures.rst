@@ -471,3 +471,14 @@ lower quiescent buys little. Reaching 8% would take about 20 mW of supply at 3 d
 gain, less than the quiescent alone at any density that keeps the 3 dB mode step, and medium
 mode's EVM at 3 dBm is 4.4% at tt anyway (model_med), over the specification's 2.51%. The row
 stays open in ``signoff/pending``.
+
+Wake bench settled window inside a cg fall
+------------------------------------------
+
+With the 1 um cg pull-down, cg4 falls over about 60 ns at ss_hot, and the wake bench's 275 ns
+hold after a step that turns cells off no longer covered the sequencer's filter, the fall and the
+100 ns settled window. In the sign-off run of commit db2a003 the gain still moved by 2.16 dB
+inside medium mode's settled window at ss_hot and by 0.11 dB at tt, so the settled medium gain and
+that step's excursion were read off a moving trace, although every row passed. The holds are now
+375 ns when cells turn off (425 ns through 11), and the post script fails any settled window whose
+gain moves by more than 0.05 dB.
