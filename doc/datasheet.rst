@@ -36,14 +36,17 @@ VDDPA domain in its own level shifter, which resolves to off when vdd18 is absen
 Modes
 -----
 
-========= ========= =================== ===========================================
-mode[1:0] mode      cells on            use
-========= ========= =================== ===========================================
-00        idle      none                bias and vcas up, every cell off
-01        low       1x                  lowest output power
-10        medium    1x and 2x           medium output power
-11        high      1x, 2x and 4x       full output power, OP1dB at least 13 dBm
-========= ========= =================== ===========================================
+========= ========= =================== ============ ===========================================
+mode[1:0] mode      cells on            density      use
+========= ========= =================== ============ ===========================================
+00        idle      none                \-           bias and vcas up, every cell off
+01        low       1x                  1.83         lowest output power
+10        medium    1x and 2x           0.92         medium output power
+11        high      1x, 2x and 4x       1            full output power, OP1dB at least 13 dBm
+========= ========= =================== ============ ===========================================
+
+The density is the units' current density against high mode's. pa_bias sets it from the cascode
+gates cg2 and cg4, so it follows the cells as they switch.
 
 A mode change is taken only after three equal samples of the synchronised mode bus, so a change
 whose bits arrive a clock cycle apart never passes through another mode.
@@ -81,8 +84,8 @@ Plots
 .. image:: am_am_pm.png
 
 The high-mode AM-AM and AM-PM at each corner. No corner expands by more than 0.02 dB before it
-compresses. Up to 14 dBm output the phase moves by 4.6 degrees at tt, 2.2 at ss_cold, 5.4 at
-ss_hot and 5.6 at ff_hot (tone bench, sign-off run of commit 8f85eb4).
+compresses. Up to the step nearest 14 dBm output the phase moves by 4.6 degrees at tt, 1.8 at
+ss_cold, 5.4 at ss_hot and 5.7 at ff_hot (tone bench, sign-off run of commit db2a003).
 
 .. image:: pae_modes.png
 
@@ -92,13 +95,14 @@ marks each mode's EVM-limited output.
 
 .. image:: wake.png
 
-The wake-up from power-down in high mode, then the steps to medium and low mode, with the tone at
--20 dBm available.
+The wake-up from power-down in high mode, then the six steps between the active modes in the
+order 11, 10, 01, 11, 01, 10, 11, with the tone at -20 dBm available (wake bench at tt, sign-off
+run of commit db2a003).
 
 .. image:: evm.png
 
 EVM from the model at each corner against average output power. At 3 dBm it is 1.4% at tt and 1.9%
-at ss_hot, the worst corner (model bench, sign-off run of commit 8f85eb4), against the
+at ss_hot, the worst corner (model bench, sign-off run of commit db2a003), against the
 specification's 2.51%. The output power at which EVM reaches 2.51% is the row evm_limited_power in
 the figures table.
 
@@ -114,7 +118,7 @@ Figures without a row
 ---------------------
 
 These figures are printed by the benches but judged by no row. They are from the same sign-off
-run as the figures table below (commit 8f85eb4), on the extracted core with the other blocks from
+run as the figures table below (commit db2a003), on the extracted core with the other blocks from
 their schematics, except the model's, which come from its fit at each corner. The worst corner is
 taken over tt, ss_cold, ss_hot and ff_hot.
 
@@ -125,10 +129,10 @@ taken over tt, ss_cold, ss_hot and ff_hot.
      - bench
      - tt
      - worst corner
-   * - medium and low-mode gain
+   * - medium-mode gain
      - ac
-     - 8.32 dB, -1.16 dB
-     - 6.88 dB, -2.62 dB (ff_hot)
+     - 7.66 dB
+     - 6.20 dB (ff_hot)
    * - input match S11
      - ac
      - -29.5 dB
@@ -137,26 +141,26 @@ taken over tt, ss_cold, ss_hot and ff_hot.
      - tone
      - 18.48 dBm
      - 17.69 dBm (ss_hot)
-   * - AM-PM from -20 dBm available to 14 dBm output
+   * - AM-PM from -20 dBm available to the step nearest 14 dBm output
      - tone
-     - +4.58 degrees
-     - +5.55 degrees (ff_hot)
+     - +4.63 degrees
+     - +5.68 degrees (ff_hot)
    * - its split: gate, cascode source node, output
      - tone
-     - -0.87, +1.48, +3.97 degrees
-     - -0.86, +2.45, +3.96 degrees (ff_hot)
+     - -0.87, +1.51, +3.99 degrees
+     - -0.87, +2.55, +4.00 degrees (ff_hot)
    * - least input-device Vds at OP1dB
      - tone
      - 0.32 V
      - 0.27 V (ff_hot)
-   * - vbias replica current
+   * - vbias replica current, high mode
      - startup
-     - 400 uA
-     - 389 uA (ss_hot) to 418 uA (ff_hot)
+     - 801 uA
+     - 777 uA (ss_hot) to 835 uA (ff_hot)
    * - vcas within 1% after cas_en
      - startup
-     - 5.4 ns
-     - 11.2 ns (ss_cold)
+     - 5.6 ns
+     - 11.1 ns (ss_cold)
    * - vcas droop, every unit switching on
      - startup
      - 6 mV
@@ -168,26 +172,27 @@ taken over tt, ss_cold, ss_hot and ff_hot.
    * - largest swept-point deviation of the model from the transistors, against the bench's own
        0.2 dB and 2 degrees
      - model
-     - 0.013 dB, 0.34 degrees
-     - 0.020 dB, 0.78 degrees (ss_cold)
+     - 0.009 dB, 0.66 degrees
+     - 0.012 dB (ss_cold), 0.66 degrees (tt)
 
 Sign-off
 --------
 
-The figures table below is from ``make signoff`` on commit 8f85eb4 in the working tree, beside
+The figures table below is from ``make signoff`` on commit db2a003 in the working tree, beside
 the lock. Its report is build/signoff/pa/report.json, and its decks and logs are under
 build/signoff/pa/spec/BENCH/CORNER. signoff's own table says "on the schematic" for these rows,
 because the blocks other than pa_core have no layout. Every locked row and every project row is
 met, op1db_mismatch and replica_mismatch at every locked corner, the five planted faults of that
 commit are caught (the logic faults mode_filter_two_samples and cas_left_high by the seq_bench
 row, replica_scale by quiescent, feed_coil_unit by model_gain and feed_coil_decimal by evm), and
-the run ends SIGNOFF PASS. The stretch rows pae_medium and evm_limited_power are printed unmet, and
-``signoff/pending`` keeps them with the design targets that are still missed.
+the run ends SIGNOFF PASS. The stretch rows pae_medium, evm_limited_power and pae_order_med_aim
+are printed unmet, and ``signoff/pending`` keeps them with the design targets that are still
+missed.
 
 The same run of ``signoff run signoff/pa_core.toml`` ends SIGNOFF PASS: no DRC violation in the
-kit's KLayout deck or Magic's full rules, LVS matching 77 devices and 11 ports, 2.94 pF of
-extracted wiring, the row half_balance at every corner, and the planted layout fault caught by
-LVS. The core is 417 um by 96 um (39,918 um2).
+kit's KLayout deck or Magic's full rules, LVS matching 77 devices and 13 ports (cg2 and cg4 are
+pins for the mode-set bias), 2.93 pF of extracted wiring, the row half_balance at every corner,
+and the planted layout fault drain_via3 caught by LVS. The core is 416 um by 96 um (39,835 um2).
 
 .. Everything below is generated by pa/datasheet.py.
 

@@ -5,7 +5,7 @@ troika_pa's high-mode path is an input pi-network, seven cascode units on shared
 and an output L-network. pa_bias sets the input devices' bias and the cascode gates, pa_gate_comp
 holds the gate network's phase against drive, and pa_seq brings the blocks up in order. Each
 section below gives a block as it stands and why it is so. Figures with no other run named are from
-the ``make signoff`` run on commit 8f85eb4 (extracted core of pa_core, the other blocks from their
+the ``make signoff`` run on commit db2a003 (extracted core of pa_core, the other blocks from their
 schematics), called the sign-off run below. The investigations that led here are under History at
 the end.
 
@@ -20,8 +20,8 @@ signal cancels there.
 - The input width comes from the gm/ID sizing (``make gmid``) at about 20 uA/um, where the
   class-AB expansion cancels the gradual gain sag of a higher density (Design failures, section
   Early compression at a high bias density). The transistor reference sets the density that the
-  units run at: the seven units draw 6.14 mA a side at tt, 16.2 uA/um, 6.07 mA at ss_cold, 6.51 mA
-  at ss_hot and 6.49 mA at ff_hot (core bench of the sign-off run's ``signoff run
+  units run at: in high mode the seven units draw 6.13 mA a side at tt, 16.2 uA/um, 6.24 mA at
+  ss_cold, 6.51 mA at ss_hot and 6.46 mA at ff_hot (core bench of the sign-off run's ``signoff run
   signoff/pa_core.toml``), and vbias is given under The reference below. On commit 8542206 they
   drew 7.89 mA a side at tt (20.9 uA/um). The lvt part of the replica now lowers the density, most
   at the fast corners, where OP1dB had the least margin under mismatch (R35).
@@ -42,11 +42,12 @@ the full rating of an nfet_01v8. The cross-coupled latch has a weak keeper (XMK)
 (XMX), so with VDD18 absent both inputs are low and the latch falls to off, also from the on state
 (R4).
 
-The switch driver's pull-up XMP4 is 0.42 um by 18 um, so cg ramps over 60 to 95 ns and the seven
-units draw under 1 mA from vcas when they switch on together (Design failures, section vcas droop
-when every cell turns on). The on switch XMS1 (40 um) is a source follower while its gate ramps, so
-the cg current scales with its load. XMS2 holds cg at vss while the cell is off. It is 1 um wide,
-so cg falls over about 15 ns and the mode-set bias keeps up (The mode-set bias).
+The switch driver's pull-up XMP4 is 0.42 um by 18 um. It was lengthened to 18 um so that the seven
+units draw under 1 mA from vcas when they switch on together, and cg then ramped over 60 to 95 ns in
+the startup bench (Design failures, section vcas droop when every cell turns on). The on switch XMS1
+(40 um) is a source follower while its gate ramps, so the cg current scales with its load. XMS2
+holds cg at vss while the cell is off. It is 1 um wide, so cg falls over about 15 ns and the
+mode-set bias keeps up (The mode-set bias).
 
 pa_bias
 -------
@@ -84,7 +85,7 @@ resistor. A 5 V cascode (XMK2) keeps the thin drains under 1.95 V.
   its gate on agate, so the sense device's drain smid stays under agate and ground-referenced
   through the kick, and XMS8 is a small nfet_01v8_lvt whose channel charge cannot pump that node
   far (R33). Once started only XMS9's leakage flows. The replica current settles within 2% in 104
-  to 181 ns at the locked corners (startup row).
+  to 185 ns at the locked corners (startup row).
 
 XMO1 copies the reference into XMO3, and XMP4 (44 fingers against XMO3's 16) feeds the replica: two
 of the unit's 6 um fingers (XMR1) beside 6 um of nfet_01v8_lvt (XMR4), under a cascode replica
@@ -92,7 +93,8 @@ of the unit's 6 um fingers (XMR1) beside 6 um of nfet_01v8_lvt (XMR4), under a c
 defined from bias_en on while vcas is still at 0 V (R19). The lvt part sets the process slope: its
 threshold falls further than the unit's from ss to ff, so the fast corners reach the replica
 current at a lower vbias and run the units at a lower density, where their OP1dB has room (R35).
-The replica current and vbias are:
+The replica current and vbias in high mode, with the second segment and the current step on (The
+mode-set bias), are:
 
 .. list-table::
    :header-rows: 1
@@ -101,20 +103,20 @@ The replica current and vbias are:
      - replica current
      - vbias
    * - tt
-     - 400.4 uA
+     - 800.8 uA
      - 0.787 V
    * - ss_cold
-     - 416.6 uA
-     - 0.864 V
+     - 833.1 uA
+     - 0.866 V
    * - ss_hot
-     - 388.5 uA
+     - 777.0 uA
      - 0.812 V
    * - ff_hot
-     - 417.6 uA
-     - 0.720 V
+     - 835.1 uA
+     - 0.719 V
 
 (startup bench ``iref_replica_ua`` and idle bench ``vbias_high_v``, sign-off run of commit
-8f85eb4). The current agrees within 0.1 uA between resistors high and low at one process and
+db2a003). The current agrees within 0.1 uA between resistors high and low at one process and
 temperature (Corner crossings).
 
 The mode-set bias
@@ -382,15 +384,15 @@ excursion of each step in dB (signoff sim of the wake bench on commit 9b2cc0d, e
      - 0.15
 
 The flow (flow/) takes rtl/pa_seq.sv through the stock OpenROAD flow for sky130hd with the slow (ss,
-100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a 25 ns clock and a 5% derate, in about
-three minutes. The
-ungated branch of the clock tree keeps toggling in power-down, so it is built from clkbuf_2 with no
-latency balancing across the gate and no dummy loads (Design failures, section Sequencer clock
-tree in power-down). The idle bench simulates the flow's final netlist in the kit's transistor-level
-cells on VDD18, with its clock running through the power-down window, pd high and rst_n released,
-so ``idle.ipd_ua`` counts the sequencer: 5.69 uA at ff_hot in the sign-off run (0.96 uA without
-it, Design failures, section Native follower leakage in power-down). The routed wiring is not in
-that netlist and stands in ``signoff/pending``. The idle bench takes about 3.5 minutes a corner.
+100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a 25 ns clock and a 5% derate. The flow
+run that the sign-off run read took 75 s (seq_flow log). The ungated branch of the clock tree keeps
+toggling in power-down, so it is built from clkbuf_2 with no latency balancing across the gate and
+no dummy loads (Design failures, section Sequencer clock tree in power-down). The idle bench
+simulates the flow's final netlist in the kit's transistor-level cells on VDD18, with its clock
+running through the power-down window, pd high and rst_n released, so ``idle.ipd_ua`` counts the
+sequencer: 5.69 uA at ff_hot in the sign-off run (0.96 uA without it, Design failures, section
+Native follower leakage in power-down). The routed wiring is not in that netlist and stands in
+``signoff/pending``. The idle bench takes about 3.5 minutes a corner.
 
 Linearity at sign-off
 ---------------------
@@ -399,7 +401,7 @@ EVM is set by AM-PM, and three cuts brought it under the specification's 2.51% a
 and at every crossing (Corner crossings): the gate compensation (pa_gate_comp), the output network
 retuned for the extracted drain at a 184 ohm load line, and the transistor reference, which gives
 the hot corners more input current than a resistor-referenced one. AM-PM is the tone bench's phase
-change from -20 dBm available to the last step under 14 dBm output, split at the gate, the cascode
+change from -20 dBm available to the step nearest 14 dBm output, split at the gate, the cascode
 source node and the output. EVM is from the model bench at 3 dBm. All from the sign-off run.
 
 .. list-table::
@@ -413,44 +415,44 @@ source node and the output. EVM is from the model bench at 3 dBm. All from the s
      - OP1dB
      - PAE at OP1dB
    * - tt
-     - 400 uA
-     - +4.58
-     - -0.87, +1.48, +3.97
-     - 1.38%
-     - 17.04 dBm
-     - 34.0%
+     - 801 uA
+     - +4.63
+     - -0.87, +1.51, +3.99
+     - 1.39%
+     - 17.05 dBm
+     - 33.7%
    * - ss_cold
-     - 417 uA
-     - +2.22
-     - -1.75, +0.32, +3.65
-     - 1.33%
-     - 16.14 dBm
-     - 34.6%
+     - 833 uA
+     - +1.80
+     - -1.75, +0.04, +3.51
+     - 1.35%
+     - 15.89 dBm
+     - 33.2%
    * - ss_hot
-     - 389 uA
-     - +5.41
-     - -1.21, +2.28, +4.33
+     - 777 uA
+     - +5.43
+     - -1.21, +2.30, +4.34
      - 1.92%
-     - 14.73 dBm
-     - 27.3%
+     - 14.75 dBm
+     - 27.0%
    * - ff_hot
-     - 418 uA
-     - +5.55
-     - -0.86, +2.45, +3.96
-     - 1.62%
-     - 16.93 dBm
-     - 30.7%
+     - 835 uA
+     - +5.68
+     - -0.87, +2.55, +4.00
+     - 1.64%
+     - 16.98 dBm
+     - 30.6%
 
 The lvt part of the replica and XMP4's scale (The reference) brought the density down from 20.9
-to 16.2 uA/um at tt, which raised OP1dB by 1.5 dB at tt and 2.7 dB at ff_hot against the sign-off
-run of commit 098805c, kept EVM within 2.0% at every corner and cut the quiescent power at
-tt from 56.1 to 50.6 mW. Over 30 mismatch samples the mean less three sigma of OP1dB is 16.74 dBm at
-tt, 14.99 at ss_cold, 13.54 at ss_hot and 16.29 at ff_hot, over the 13.5 dBm design target (tone
-figures of the op1db_mismatch row). ss_hot carries the least OP1dB and the most EVM, because its
-cascode source node's pole sits lowest (Linearity analysis). The AM-AM does not expand by more than
-0.02 dB at any corner, and it falls by 0.20 dB at tt and 0.31 dB at ff_hot, but by 0.55 dB at
-ss_cold and 0.56 dB at ss_hot, before 3 dB under OP1dB, under the -0.5 dB design target there
-(``signoff/pending``).
+to 16.2 uA/um at tt. Against the sign-off run of commit 098805c, OP1dB is 1.5 dB higher at tt and
+2.8 dB higher at ff_hot, EVM stays within 2.0% at every corner, and the quiescent power at tt fell
+from 56.1 to 51.8 mW. Over 30 mismatch samples the mean less three sigma of OP1dB is 16.81 dBm at
+tt, 14.82 at ss_cold, 14.04 at ss_hot and 16.52 at ff_hot, over the 13.5 dBm design target (tone
+figures of the op1db_mismatch row, sample standard deviation). ss_hot carries the least OP1dB and
+the most EVM, because its cascode source node's pole sits lowest (Linearity analysis). The AM-AM
+does not expand by more than 0.02 dB at any corner. At the tone steps up to 3 dB under OP1dB it
+falls by 0.19 dB at tt and 0.30 dB at ff_hot, but by 0.61 dB at ss_cold and 0.57 dB at ss_hot,
+under the -0.5 dB design target there (``signoff/pending``).
 
 History
 -------

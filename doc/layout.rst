@@ -74,14 +74,16 @@ gn      met1  lower gate bus
 en1     met2  en track of xen1
 en2     met2  en track of xen2
 en4     met2  en track of xen4
+cg2     met5  cascode gate bus of the 2x cells
+cg4     met5  cascode gate bus of the 4x cells
 vcas    met3  strap right of the drivers
 vdd18   met3  strap right of the drivers
 vddpa   met3  strap right of the drivers
 vss     met3  source band on the axis
 ======= ===== =========================================
 
-The inner nodes xu4a_midp to xu4d_midn are labelled on their midpoint bars (met1), and cg1, cg2 and
-cg4 on their met5 buses, so they keep their names in an extraction that does not match.
+The inner nodes xu4a_midp to xu4d_midn are labelled on their midpoint bars (met1), and cg1 on its
+met5 bus, so they keep their names in an extraction that does not match.
 
 Buses and electromigration
 --------------------------
@@ -114,15 +116,16 @@ cascode feeds it along its whole width and the input device takes it out near th
 Size and run times
 ------------------
 
-The core is 417.1 um by 95.7 um (39,918 um2 as signoff reports it), with a unit column 35.2 um wide.
-Magic extracts 2.94 pF of wiring capacitance in all (3.34 pF with the first drain straps).
+The core is 416.25 um by 95.7 um (39,835 um2 as signoff reports it in ``make signoff`` on commit
+db2a003), with a unit column 35.2 um wide. Magic extracts 2.93 pF of wiring capacitance in all in
+that run (3.34 pF with the first drain straps).
 
 Sign-off
 --------
 
-``signoff run signoff/pa_core.toml`` ends SIGNOFF PASS in the ``.ci/run`` of commit d153468: zero
+``signoff run signoff/pa_core.toml`` ends SIGNOFF PASS in ``make signoff`` on commit db2a003: zero
 violations in the kit's KLayout deck (one thread) and in Magic's full rules, LVS matches 77 devices
-and 11 ports, pex writes the netlist with 2.94 pF of wiring, the planted fault is caught by LVS, and
+and 13 ports, pex writes the netlist with 2.93 pF of wiring, the planted fault is caught by LVS, and
 the row half_balance holds at every corner. Its bench, ``benches/core.sp``, biases the
 extracted core from pa_bias and the gate feeds of pa_match_in, holds the drains at VDDPA through
 ammeters and compares the halves' short-circuit transconductance at 2.45 GHz. The extracted halves
@@ -167,8 +170,8 @@ The macro on the extracted core
 -------------------------------
 
 ``make extract`` runs ``signoff extract signoff/pa_core.toml pa_core`` and merges each device's
-parallel fingers into one multi-finger device (pa/netlist.py), which turns the 936 extracted MOSFETs
-back into 70 and brings a bench's run time near the schematic's. Finger by finger, the wake bench
-took 30 minutes at tt. The extracted net names differ from the schematic's (xu4a_midp for
-xu4a.midp), so the decks save both spellings and ``pa.tone`` matches either. The runs on the
-extracted core and their figures are in the Extracted core note.
+parallel fingers into one multi-finger device (pa/netlist.py), which turns the 933 MOSFETs of the
+extraction of commit db2a003 back into 70 and brings a bench's run time near the schematic's. Finger
+by finger, the wake bench took 30 minutes at tt. The extracted net names differ from the schematic's
+(xu4a_midp for xu4a.midp), so the decks save both spellings and ``pa.tone`` matches either. The runs
+on the extracted core and their figures are in the Extracted core note.

@@ -23,19 +23,19 @@ power at the input and the delivered power into the 100 ohm load at the output. 
    G = 10^(g(P) / 20) exp(j phi(P))
 
 g (AM-AM, dB) and phi (AM-PM, degrees) are natural cubic splines through the swept points, so the
-class-AB gain expansion before compression stays in the model. A Rapp curve can only fall with
-drive and would hide it. Below the lowest swept drive, G is the lowest point's gain. Above the
-highest (+12 dBm in high mode, +20 dBm in medium and low), the output amplitude and phase are held
-at the highest point's. The bench
-prints the share of signal samples that fall above the sweep. When any sample of the EVM signal
-does, it leaves EVM unprinted, so that the evm row is not measured and fails, while the model's
-agreement with the transistors is still judged. In high mode the sweep reaches +12 dBm, 8 dB or
-more past the model's IP1dB (0.1 to 3.8 dBm over the locked corners), so that the EVM signal of a part whose gain
-has collapsed stays inside it: under the planted fault feed_coil_decimal the gain is 3.7 dB at
-ff_hot, and with a +10 dBm top the EVM signal's peaks passed the sweep there (model bench on a
-patched copy, commit 8dc1c83). A fit that never falls 1 dB leaves the model's
-OP1dB unprinted and holds the check's tone at the top of the sweep. The EVM-limited output power is taken with the
-held output above the sweep, as a saturating amplifier gives it.
+class-AB gain expansion before compression stays in the model. A Rapp curve can only fall with drive
+and would hide it. Below the lowest swept drive, G is the lowest point's gain. Above the highest
+(+12 dBm in high mode, +20 dBm in medium and low), the output amplitude and phase are held at the
+highest point's. The bench prints the share of signal samples that fall above the sweep. When any
+sample of the EVM signal does, it leaves EVM unprinted, so that the evm row is not measured and
+fails, while the model's agreement with the transistors is still judged. In high mode the sweep
+reaches +12 dBm, 8 dB or more past the model's IP1dB (-0.2 to 3.9 dBm over the locked corners in the
+sign-off run of commit db2a003), so that the EVM signal of a part whose gain has collapsed stays
+inside it: under the planted fault feed_coil_decimal the gain is 3.7 dB at ff_hot, and with a
++10 dBm top the EVM signal's peaks passed the sweep there (model bench on a patched copy, commit
+8dc1c83). A fit that never falls 1 dB leaves the model's OP1dB unprinted and holds the check's tone
+at the top of the sweep. The EVM-limited output power is taken with the held output above the
+sweep, as a saturating amplifier gives it.
 
 n is white complex Gaussian noise whose one-sided density N0 is the amplifier's output noise at
 the quiescent point, from ``.noise`` at 2.45 GHz. OP1dB is where g first falls 1 dB below its value
@@ -74,12 +74,15 @@ from a kit buffer tied high, and those of the cells that are off from a second b
 model_med and model_low run a fourth deck, the fitting sweep of the next higher mode (high for
 medium, medium for low) at the same corner, without the noise run and the check.
 
-Medium and low mode compress at a higher drive than high mode. At tt their IP1dB is 8.3 and
-10.0 dBm against 2.6 dBm (the model benches at tt on commit 9ed13bf, extracted core). A sweep that
-stopped at +12 dBm would end 2 dB past low mode's compression, and 0.21% of the 3 dBm EVM signal
-would lie above it (the low-mode sweep of that run cut at +12 dBm). Their sweep therefore goes on
-to +20 dBm, 10 dB or more past compression, and no sample of the EVM signal lies above it at tt
-or ss_hot. High mode keeps its +12 dBm top, which keeps its figures as they were.
+Medium and low mode have less gain than high mode, so they need more drive for the same output.
+At tt the mean input is 4.3 dBm at medium mode's 12 dBm mask point and 2.5 dBm at low mode's 3 dBm
+EVM point, and the signal's peaks lie 10.8 dB above its mean, past a +12 dBm top (model_med and
+model_low in the sign-off run of commit db2a003). On commit 9ed13bf, before the mode-set bias, a
+low-mode sweep cut at +12 dBm left 0.21% of the 3 dBm EVM signal above it at tt. Their sweep
+therefore goes on to +20 dBm, 10 dB or more past their compression (IP1dB at most 9.8 dBm in
+medium and -1.7 dBm in low mode over the locked corners, same run), and no sample of the signal
+lies above it at any locked corner. High mode keeps its +12 dBm top, which keeps its figures as
+they were.
 
 Amplitude and phase are fitted by least squares to the simulator's own time points over the
 window's whole periods, with DC and the harmonics up to the eighth, or fewer where the coarsest time
@@ -136,9 +139,10 @@ Each mean output is found on the input scale of the noiseless model. The mean ou
 the scale, so a secant search kept inside a bracket finds it to 1e-10 dB, starting from the
 small-signal gain. It falls back to halving the bracket when a secant step leaves it, or when three
 steps have not halved it. The search reads only the AM-AM curve over the signal's samples, sorted
-once by level, and remembers each scale it has found. Replayed on the sweeps of the six runs in
-Figures of each mode, a search for the signal figures and the PAE curve took 6 to 7 evaluations of
-the curve on average and 14 at most, where the bisection it replaces ran the whole model 52 times.
+once by level, and remembers each scale it has found. Replayed on the sweeps of the three model
+benches at tt and ss_hot on commit 9ed13bf, a search for the signal figures and the PAE curve took
+6 to 7 evaluations of the curve on average and 14 at most, where the bisection it replaces ran the
+whole model 52 times.
 
 The EVM-limited output power steps from 3 dBm in 1 dB steps to the first pair of powers either side
 of 2.51% and then halves that interval ten times. The mask-limited output power is found the same
@@ -207,7 +211,7 @@ Limits of the estimate
   the kit gives them negative thermal noise: the onb pull-down (XMN3) of the enable drivers and
   switches of the bias reference such as XMS2, and in medium and low mode also the pull-downs on
   the off cells' enable and cascode gate. How many depends on the mode and the corner (none to
-  seven in the runs of Figures of each mode). They are left out and named in the log. None of them
+  seven in the sign-off run of commit db2a003). They are left out and named in the log. None of them
   is in the signal path. Noise that rises with drive is not modelled. At 3 dBm in 80 MHz the
   estimate is more than 75 dB below the signal, so it does not set the EVM.
 - The three modes are modelled at 2.45 GHz, without mismatch.
@@ -221,7 +225,7 @@ Limits of the estimate
 Figures
 -------
 
-Every figure below is from the model bench in the ``make signoff`` run on commit 8f85eb4, with the
+Every figure below is from the model bench in the ``make signoff`` run on commit db2a003, with the
 core extracted as in ``make extract``. EVM, mask margin and ACPR are from the model. The agreement
 and deviation figures compare the model with the transistors of the same run. The bench time is
 wall time with other benches running beside it.
@@ -237,78 +241,78 @@ wall time with other benches running beside it.
      - ff_hot
    * - ``evm_pct``, 3 dBm
      - at most 2.51%
-     - 1.38%
-     - 1.33%
+     - 1.39%
+     - 1.35%
      - 1.92%
-     - 1.62%
+     - 1.64%
    * - ``evm_limited_pout_dbm``
      -
      - 9.86 dBm
-     - 9.67 dBm
-     - 5.91 dBm
-     - 9.79 dBm
+     - 9.54 dBm
+     - 5.90 dBm
+     - 9.78 dBm
    * - ``mask_margin_db``, 41 MHz, 12 dBm
      - at least 0 dB
-     - 5.32 dB
-     - 5.15 dB
+     - 5.31 dB
+     - 5.03 dB
      - 3.95 dB
-     - 5.65 dB
+     - 5.66 dB
    * - ``acpr_dbc``, 12 dBm
      -
-     - -29.81 dBc
-     - -29.88 dBc
-     - -28.71 dBc
-     - -30.09 dBc
+     - -29.80 dBc
+     - -29.79 dBc
+     - -28.72 dBc
+     - -30.08 dBc
    * - ``op1db_err_db``
      - at most 0.5 dB
-     - 0.097 dB
-     - 0.225 dB
-     - 0.092 dB
-     - 0.160 dB
+     - 0.094 dB
+     - 0.204 dB
+     - 0.083 dB
+     - 0.165 dB
    * - ``gcomp_err_db``
      - at most 0.5 dB
      - 0.003 dB
-     - 0.003 dB
-     - 0.008 dB
-     - 0.006 dB
+     - 0.002 dB
+     - 0.007 dB
+     - 0.007 dB
    * - largest point deviation, gain
      - 0.2 dB
-     - 0.013 dB
-     - 0.020 dB
-     - 0.011 dB
-     - 0.007 dB
+     - 0.009 dB
+     - 0.012 dB
+     - 0.008 dB
+     - 0.006 dB
    * - largest point deviation, phase
      - 2 degrees
-     - 0.34
-     - 0.78
-     - 0.38
-     - 0.30
+     - 0.66
+     - 0.65
+     - 0.44
+     - 0.54
    * - model OP1dB
      -
-     - 17.13 dBm
-     - 16.18 dBm
-     - 14.95 dBm
-     - 16.97 dBm
+     - 17.14 dBm
+     - 16.00 dBm
+     - 14.97 dBm
+     - 16.99 dBm
    * - small-signal gain (-20 dBm)
      -
-     - 15.51 dB
-     - 17.05 dB
-     - 15.27 dB
-     - 14.14 dB
+     - 15.50 dB
+     - 17.20 dB
+     - 15.26 dB
+     - 14.10 dB
    * - output noise
      -
      - -153.6 dBm/Hz
-     - -153.5 dBm/Hz
+     - -153.3 dBm/Hz
      - -153.0 dBm/Hz
-     - -153.9 dBm/Hz
+     - -154.0 dBm/Hz
    * - bench time, one ngspice thread
      -
-     - 204 s
-     - 182 s
-     - 145 s
-     - 188 s
+     - 48 s
+     - 43 s
+     - 42 s
+     - 62 s
 
-The largest op1db_err_db (0.22 dB at ss_cold) is mostly the linear reading of the transistors' 2 dB
+The largest op1db_err_db (0.20 dB at ss_cold) is mostly the linear reading of the transistors' 2 dB
 check points, because the held tone at the model's IP1dB agrees within 0.01 dB.
 
 EVM meets the specification's 2.51% at every corner, 1.92% at ss_hot. AM-PM had set it on the first
@@ -320,10 +324,11 @@ row is met at every corner, by 3.9 dB at the least. The EVM-limited output power
 Figures of each mode
 ~~~~~~~~~~~~~~~~~~~~
 
-The per-mode figures below are from ``signoff sim signoff/pa.toml BENCH --corner X`` with BENCH
-model, model_med and model_low and X tt and ss_hot, on commit 9ed13bf with the core extracted as
-in ``make extract``. They are from the model, except the agreement figures, which compare it with
-the transistors of the same run. A dash marks a figure that the bench left unprinted.
+The per-mode figures below are from the benches model, model_med and model_low at tt and ss_hot in
+the ``make signoff`` run on commit db2a003, with the core extracted as in ``make extract``. They
+are from the model, except the agreement figures, which compare it with the transistors of the
+same run. A dash marks a figure that the bench left unprinted, and the bench time is wall time
+with other benches running beside it.
 
 .. list-table::
    :header-rows: 1
@@ -336,144 +341,149 @@ the transistors of the same run. A dash marks a figure that the bench left unpri
      - low, tt
      - low, ss_hot
    * - small-signal gain (-20 dBm)
-     - 15.51 dB
-     - 15.27 dB
-     - 8.35 dB
-     - 8.17 dB
-     - -1.11 dB
-     - -1.27 dB
+     - 15.50 dB
+     - 15.26 dB
+     - 7.69 dB
+     - 7.54 dB
+     - 2.65 dB
+     - 2.14 dB
    * - model IP1dB
-     - 2.63 dBm
-     - 0.68 dBm
-     - 8.35 dBm
-     - 3.44 dBm
-     - 9.97 dBm
-     - 4.33 dBm
+     - 2.64 dBm
+     - 0.71 dBm
+     - 9.30 dBm
+     - 5.17 dBm
+     - -3.05 dBm
+     - -4.83 dBm
    * - ``op1db_dbm``
-     - 17.13 dBm
-     - 14.95 dBm
-     - 15.69 dBm
-     - 10.61 dBm
-     - 7.86 dBm
-     - 2.06 dBm
+     - 17.14 dBm
+     - 14.97 dBm
+     - 15.99 dBm
+     - 11.71 dBm
+     - -1.40 dBm
+     - -3.69 dBm
    * - ``psat_dbm``
-     - 18.90 dBm
-     - 18.14 dBm
-     - 17.38 dBm
-     - 15.71 dBm
-     - 10.03 dBm
-     - 7.25 dBm
+     - 18.88 dBm
+     - 18.15 dBm
+     - 17.37 dBm
+     - 15.70 dBm
+     - 10.09 dBm
+     - 7.31 dBm
    * - ``evm_pct``, 3 dBm
-     - 1.38%
+     - 1.39%
      - 1.92%
-     - 3.46%
-     - 3.68%
-     - 5.92%
-     - 16.02%
+     - 4.36%
+     - 4.00%
+     - 7.67%
+     - 17.39%
    * - ``evm_limited_pout_dbm``
      - 9.86 dBm
-     - 5.91 dBm
-     - -1.33 dBm
-     - -2.67 dBm
-     - -11.11 dBm
-     - -12.23 dBm
+     - 5.90 dBm
+     - -3.64 dBm
+     - -4.08 dBm
+     - -7.90 dBm
+     - -10.29 dBm
    * - ``mask_margin_db``, 12 dBm
-     - 5.32 dB
+     - 5.31 dB
      - 3.95 dB
      - 2.05 dB
-     - -3.59 dB
+     - -3.49 dB
      - \-
      - \-
    * - ``mask_limited_pout_dbm``
      - 14.08 dBm
      - 13.50 dBm
-     - 12.74 dBm
-     - 10.13 dBm
-     - 5.11 dBm
-     - 1.56 dBm
+     - 12.75 dBm
+     - 10.19 dBm
+     - 4.80 dBm
+     - 0.75 dBm
    * - ``pae_evm_limit_pct``
-     - 13.04%
-     - 6.55%
-     - 1.98%
-     - 1.58%
-     - -0.14%
-     - -0.17%
+     - 12.80%
+     - 6.42%
+     - 1.20%
+     - 1.15%
+     - 0.27%
+     - 0.15%
    * - ``supply_evm_limit_mw``
-     - 72.1 mW
-     - 57.6 mW
-     - 31.6 mW
-     - 28.7 mW
-     - 17.2 mW
-     - 15.3 mW
+     - 73.4 mW
+     - 58.7 mW
+     - 29.8 mW
+     - 27.6 mW
+     - 23.8 mW
+     - 21.3 mW
    * - ``pae_mask_limit_pct``
-     - 24.50%
-     - 23.34%
-     - 19.74%
-     - 13.20%
-     - -4.78%
-     - -5.96%
+     - 24.19%
+     - 23.05%
+     - 19.41%
+     - 12.93%
+     - -0.62%
+     - -1.12%
    * - ``supply_mask_limit_mw``
-     - 100.7 mW
-     - 91.7 mW
-     - 78.5 mW
-     - 59.2 mW
-     - 37.8 mW
-     - 27.1 mW
+     - 102.0 mW
+     - 92.8 mW
+     - 79.1 mW
+     - 60.1 mW
+     - 39.5 mW
+     - 28.3 mW
    * - ``next_mode_pae_pct``
      -
      -
-     - 1.36%
-     - 1.05%
-     - 0.24%
-     - 0.19%
+     - 0.79%
+     - 0.74%
+     - 0.48%
+     - 0.30%
    * - ``pae_order``
      -
      -
-     - 1.457
-     - 1.505
-     - -0.611
-     - -0.874
+     - 1.525
+     - 1.551
+     - 0.564
+     - 0.490
    * - largest point deviation, gain
+     - 0.009 dB
+     - 0.008 dB
      - 0.013 dB
-     - 0.011 dB
+     - 0.014 dB
      - 0.010 dB
-     - 0.016 dB
-     - 0.028 dB
-     - 0.015 dB
+     - 0.035 dB
    * - largest point deviation, phase
+     - 0.66
+     - 0.44
+     - 0.57
+     - 0.19
      - 0.34
-     - 0.38
-     - 0.50
-     - 0.38
-     - 0.45
-     - 0.61
+     - 0.57
    * - ``point_supply_dev_pct``
-     - 0.23%
+     - 0.37%
      - 0.18%
-     - 0.08%
-     - 0.21%
-     - 0.60%
-     - 0.30%
+     - 0.29%
+     - 0.33%
+     - 0.24%
+     - 0.32%
    * - bench time, one ngspice thread
-     - 37 s
-     - 31 s
      - 48 s
-     - 50 s
-     - 53 s
-     - 52 s
+     - 42 s
+     - 78 s
+     - 79 s
+     - 92 s
+     - 54 s
 
-Every figure that the high-mode bench printed before is unchanged to the fourth decimal against
-``signoff sim signoff/pa.toml model --corner X`` at tt and ss_hot on commit 9f451db, and its time fell from 115 s at tt and 97 s at ss_hot
-to 37 and 31 s. Almost all of the former time was the bisection of the input scale. The lower modes
-spend most of theirs in ngspice, because they run four decks.
+When the secant search replaced the bisection (commit 9ed13bf), every figure that the high-mode
+bench printed before was unchanged to the fourth decimal against ``signoff sim signoff/pa.toml
+model --corner X`` at tt and ss_hot on commit 9f451db, and its time on one ngspice thread fell from
+115 s at tt and 97 s at ss_hot to 37 and 31 s. Almost all of the former time was the bisection of
+the input scale. The lower modes spend most of theirs in ngspice, because they run four decks.
 
-Medium mode meets pae_order_med at both corners and misses its 1.5 aim at tt (1.457). Its PAE
-under the signal is low in absolute terms, because its EVM-limited output power is low. Its phase
-rises by 10 degrees from -20 to +4 dBm drive at tt, and this AM-PM sets its EVM. The medium-mode
-model of the tt run with its phase curve held flat gives 1.11% EVM at 3 dBm, and with its gain
-curve held flat 3.27%, against 3.46% with both. Low mode's gain is below 0 dB at both corners, so
-its PAE under the signal is negative and its ``pae_order`` has no meaning as an order. Low mode
-does not reach 12 dBm mean output, so it prints no mask margin or ACPR.
+Medium mode meets pae_order_med at every locked corner, and its 1.5 aim at tt and ss_hot (1.525
+and 1.551) but not at ss_cold (1.477) or ff_hot (1.430). Its PAE under the signal is low in
+absolute terms, because its EVM-limited output power is low. From -20 to +4 dBm drive at tt its
+phase rises by 12 degrees and its gain expands by 0.7 dB (fit points of the model_med bench). On
+commit 9ed13bf, before the mode-set bias, the medium-mode model of the tt run with its phase curve
+held flat gave 1.11% EVM at 3 dBm, and with its gain curve held flat 3.27%, against 3.46% with
+both, so AM-PM set its EVM there. Low mode now amplifies at both corners, so its PAE at its own
+EVM-limited output is positive and its ``pae_order`` reads as an order: under the signal it is
+about half as efficient as medium mode at the same output. At its mask-limited output low mode is
+deep in compression, its mean output under the signal lies below its mean input, and its PAE there
+is negative. Low mode does not reach 12 dBm mean output, so it prints no mask margin or ACPR.
 
 The planted faults
 ------------------
@@ -481,7 +491,7 @@ The planted faults
 The [[fault]] feed_coil_unit writes the drain feed coils of pa_match_out in microhenries where
 nanohenries are meant (tests/faults/feed_coil_unit.patch, 2.2u for 2.2n), and its row is
 model_gain. The fault feed_coil_decimal drops the same coils' decimal point (22n for 2.2n), and its
-row is evm. In the ``make signoff`` run on commit 8f85eb4 the model bench on the patched copies
+row is evm. In the ``make signoff`` run on commit db2a003 the model bench on the patched copies
 gave:
 
 .. list-table::
@@ -493,28 +503,28 @@ gave:
      - ss_hot
      - ff_hot
    * - feed_coil_unit, ``gcomp_err_db``
-     - 1.455 dB
-     - 0.674 dB
-     - 0.495 dB
-     - 0.891 dB
+     - 1.454 dB
+     - 0.614 dB
+     - 0.484 dB
+     - 0.897 dB
    * - feed_coil_unit, ``evm_pct``
-     - 3.69%
-     - 3.19%
+     - 3.70%
+     - 3.27%
      - 4.87%
-     - 3.86%
+     - 3.87%
    * - feed_coil_decimal, ``evm_pct``
-     - 4.11%
-     - 2.68%
-     - 4.01%
-     - 4.37%
+     - 4.12%
+     - 2.59%
+     - 4.02%
+     - 4.41%
 
 Both are caught: feed_coil_unit past the row's 0.5 dB at tt, ss_cold and ff_hot, and
 feed_coil_decimal past the 2.51% EVM row at every corner. The unit fault plants memory, which the
 held tone at the model's IP1dB shows; on commit 098805c it gave 0.506 dB at tt alone. The decimal
-fault cuts the gain to 3.7 to 7.9 dB. With the earlier +10 dBm sweep, its fit at ff_hot never fell
-1 dB, so the bench ended without figures and signoff counted the evm row as not measured rather
-than failed (``make signoff`` on commit 8dc1c83); with the model's OP1dB left out, 0.0008% of the
-EVM signal still lay above the sweep there (a patched copy). The sweep now reaches +12 dBm.
+fault cuts the small-signal gain to 3.7 to 8.1 dB. With the earlier +10 dBm sweep, its fit at ff_hot
+never fell 1 dB, so the bench ended without figures and signoff counted the evm row as not measured
+rather than failed (``make signoff`` on commit 8dc1c83); with the model's OP1dB left out, 0.0008% of
+the EVM signal still lay above the sweep there (a patched copy). The sweep now reaches +12 dBm.
 
 Earlier runs of the faults
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -550,8 +560,8 @@ That run did not reach a verdict on three cores. The faults check first runs eve
 fault, and that run passed signoff's 60-minute limit (the wake and stress_wake benches took 27 and
 23 minutes of it, the model bench under 3 minutes), so both faults, replica_width too, were
 reported as errors. The patched copy's own run finished and failed model_gain at every corner with
-the figures above, and the run without the fault gave the same model figures as the table of the
-previous section.
+the figures above, and the run without the fault gave the same model figures as ``signoff sim
+signoff/pa.toml model`` on the same commit.
 
 The check points stayed within 0.05 dB of the model, because both sweeps step the same way, and
 only the held tone shows the feed's memory. At ss_hot the model no longer reaches 12 dBm mean
