@@ -85,7 +85,7 @@ Plots
 
 The high-mode AM-AM and AM-PM at each corner. No corner expands by more than 0.02 dB before it
 compresses. Up to the step nearest 14 dBm output the phase moves by 4.6 degrees at tt, 1.8 at
-ss_cold, 5.4 at ss_hot and 5.7 at ff_hot (tone bench, sign-off run of commit db2a003).
+ss_cold, 5.4 at ss_hot and 5.7 at ff_hot (tone bench, sign-off run of commit 27a6dcd).
 
 .. image:: pae_modes.png
 
@@ -97,12 +97,12 @@ marks each mode's EVM-limited output.
 
 The wake-up from power-down in high mode, then the six steps between the active modes in the
 order 11, 10, 01, 11, 01, 10, 11, with the tone at -20 dBm available (wake bench at tt, sign-off
-run of commit db2a003).
+run of commit 27a6dcd).
 
 .. image:: evm.png
 
 EVM from the model at each corner against average output power. At 3 dBm it is 1.4% at tt and 1.9%
-at ss_hot, the worst corner (model bench, sign-off run of commit db2a003), against the
+at ss_hot, the worst corner (model bench, sign-off run of commit 27a6dcd), against the
 specification's 2.51%. The output power at which EVM reaches 2.51% is the row evm_limited_power in
 the figures table.
 
@@ -118,7 +118,7 @@ Figures without a row
 ---------------------
 
 These figures are printed by the benches but judged by no row. They are from the same sign-off
-run as the figures table below (commit db2a003), on the extracted core with the other blocks from
+run as the figures table below (commit 27a6dcd), on the extracted core with the other blocks from
 their schematics, except the model's, which come from its fit at each corner. The worst corner is
 taken over tt, ss_cold, ss_hot and ff_hot.
 
@@ -178,7 +178,7 @@ taken over tt, ss_cold, ss_hot and ff_hot.
 Sign-off
 --------
 
-The figures table below is from ``make signoff`` on commit db2a003 in the working tree, beside
+The figures table below is from ``make signoff`` on commit 27a6dcd in the working tree, beside
 the lock. Its report is build/signoff/pa/report.json, and its decks and logs are under
 build/signoff/pa/spec/BENCH/CORNER. signoff's own table says "on the schematic" for these rows,
 because the blocks other than pa_core have no layout. Every locked row and every project row is
@@ -199,7 +199,7 @@ and the planted layout fault drain_via3 caught by LVS. The core is 416 um by 96 
 Figures
 -------
 
-Every figure below is from the signoff run of make signoff on commit db2a003, extracted core. A cell gives the worst value at that corner over its temperatures and over the mismatch samples where the row asks for them. An empty cell is a corner that the row does not name.
+Every figure below is from the signoff run of make signoff on commit 27a6dcd, extracted core. A cell gives the worst value at that corner over its temperatures and over the mismatch samples where the row asks for them. An empty cell is a corner that the row does not name.
 
 .. list-table::
    :header-rows: 1
@@ -263,17 +263,17 @@ Every figure below is from the signoff run of make signoff on commit db2a003, ex
    * - function_typical: the sequencer wakes the amplifier and steps it through high, medium and low mode; least gain step between modes
      - at least 3 dB
      - extracted core
-     - 5.0333
+     - 5.0465
      - 
      - 
      - 
    * - function: the same whole-circuit run at every corner
      - at least 3 dB
      - extracted core
-     - 5.0333
-     - 5.6056
-     - 5.4962
-     - 5.0391
+     - 5.0465
+     - 5.613
+     - 5.4125
+     - 5.0572
    * - wakeup: power-down release to high-mode gain within 0.5 dB of its final value, sequencer co-simulated
      - at most 1000 ns
      - extracted core
@@ -375,10 +375,10 @@ Every figure below is from the signoff run of make signoff on commit db2a003, ex
    * - mode_step_gain: largest gain excursion outside the two settled gains through the six steps between high, medium and low mode, the two-bit steps with their bits 30 ns apart through 11 and through 00
      - at most 1 dB
      - extracted core
-     - 0.8156
-     - 0.8753
-     - 0.6017
-     - 0.5733
+     - 0.8174
+     - 0.8763
+     - 0.6103
+     - 0.575
    * - stress_sequence: least margin of any device to its rated voltage through a sequenced wake-up and power-down in high mode at full drive (+8 dBm available)
      - at least 0 V
      - extracted core
@@ -474,7 +474,7 @@ Every figure below is from the signoff run of make signoff on commit db2a003, ex
 Modes under the 802.11ax signal
 -------------------------------
 
-Every figure in this section is from the signoff run of make signoff on commit db2a003, extracted core. It comes from the model of each mode (benches model_low, model_med and model), fitted at each corner to transistor runs on the extracted core of pa_core, under the 80 MHz 256-QAM 802.11ax signal of the evm row. The EVM-limited output is the mean output power at 2.51% EVM, the mask-limited output is the mean output at 0 dB margin to the 802.11ax 80 MHz spectral mask, and the supply power is the mean power drawn from every supply of the macro. A figure that the model did not reach is marked not reached.
+Every figure in this section is from the signoff run of make signoff on commit 27a6dcd, extracted core. It comes from the model of each mode (benches model_low, model_med and model), fitted at each corner to transistor runs on the extracted core of pa_core, under the 80 MHz 256-QAM 802.11ax signal of the evm row. The EVM-limited output is the mean output power at 2.51% EVM, the mask-limited output is the mean output at 0 dB margin to the 802.11ax 80 MHz spectral mask, and the supply power is the mean power drawn from every supply of the macro. A figure that the model did not reach is marked not reached.
 
 .. list-table:: Modes at tt
    :header-rows: 1

@@ -5,7 +5,7 @@ troika_pa's high-mode path is an input pi-network, seven cascode units on shared
 and an output L-network. pa_bias sets the input devices' bias and the cascode gates, pa_gate_comp
 holds the gate network's phase against drive, and pa_seq brings the blocks up in order. Each
 section below gives a block as it stands and why it is so. Figures with no other run named are from
-the ``make signoff`` run on commit db2a003 (extracted core of pa_core, the other blocks from their
+the ``make signoff`` run on commit 27a6dcd (extracted core of pa_core, the other blocks from their
 schematics), called the sign-off run below. The investigations that led here are under History at
 the end.
 
@@ -116,7 +116,7 @@ mode-set bias), are:
      - 0.719 V
 
 (startup bench ``iref_replica_ua`` and idle bench ``vbias_high_v``, sign-off run of commit
-db2a003). The current agrees within 0.1 uA between resistors high and low at one process and
+27a6dcd). The current agrees within 0.1 uA between resistors high and low at one process and
 temperature (Corner crossings).
 
 The mode-set bias
@@ -210,8 +210,10 @@ rise, while its PAE against high mode's at that output falls:
      - 4.38%
 
 At 0.81 the ratio was 1.64, 1.69 and 1.67 at tt, ss_cold and ss_hot, and at 0.89 it was 1.57,
-1.53 and 1.59. No density reached the 1.5 design target at ff_hot. We took the highest density
-that keeps 1.5 at the other three corners, about 0.9, and the two equal segments give 0.92.
+1.53 and 1.59. No density reached the 1.5 design target at ff_hot. We aimed at the highest
+density that keeps 1.5 at the other three corners, about 0.9, and the two equal segments give
+0.92, which in the sign-off run gives 1.52 at tt and 1.55 at ss_hot but 1.48 at ss_cold and 1.43
+at ff_hot (row pae_order_med_aim, ``signoff/pending``).
 The 8% stretch row pae_medium (CW PAE at 3 dBm) does not move with the density, because at 3 dBm
 the supply current is the class-AB current under drive rather than the quiescent (Design
 failures, section Medium-mode PAE at 3 dBm).
@@ -335,14 +337,19 @@ the new mode's 100 ns settled window, and the row mode_step_gain bounds how far 
 the band between the two settled gains. The row is there to catch a bias that switches ahead of
 the cg ramp, which would run the units at the wrong current density for most of a step.
 
-Each mode is held long enough for the filter, the cg ramp and 0.01 dB settling before its settled
-window. At ss_hot the gain settles within 157 ns of the first bit change when cells turn off
-(199 ns through 11) and within 351 ns when they turn on (387 ns through 00). The bench runs
-3535 ns, which takes 6 to 8 minutes a corner on one thread.
+Each mode is held long enough for the filter, the cg ramp or fall and 0.01 dB settling before its
+settled window: 375 ns when cells turn off (425 ns through 11), 475 ns when they turn on (525 ns
+through 00). At ss_hot the gain settles within 0.01 dB 255 ns after the first bit change when
+cells turn off (253 ns through 11) and 351 ns when they turn on (354 ns through 00). The post
+script fails a settled window whose gain moves by more than 0.05 dB (Design failures, section Wake
+bench settled window inside a cg fall). The bench runs 3835 ns, which takes 7 to 10 minutes a
+corner on one thread.
 
-Every excursion is a short dip below the lower gain. When a cell's cg falls the gain briefly
-undershoots, and when a cg ramp starts the gain first falls before it rises. The table gives the
-excursion of each step in dB (signoff sim of the wake bench on commit 9b2cc0d, extracted core).
+Through a step the gain dips briefly below the lower gain as a cg falls or starts to rise, and on
+the step from low to medium it overshoots medium mode's gain by up to 0.43 dB (tt) while the
+replica loop catches up with the 2x cells. The largest excursion is the medium to low step, where
+vbias must rise to low mode's density after the 2x cells stop. The table gives each step's
+excursion in dB (wake bench, sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -353,35 +360,35 @@ excursion of each step in dB (signoff sim of the wake bench on commit 9b2cc0d, e
      - ss_hot
      - ff_hot
    * - 11 to 10
-     - 0.23
-     - 0.24
-     - 0.28
-     - 0.23
-   * - 10 to 01 through 11
-     - 0.13
-     - 0.11
-     - 0.19
-     - 0.13
-   * - 01 to 11
-     - 0.43
-     - 0.62
-     - 0.41
-     - 0.51
-   * - 11 to 01
-     - 0.43
-     - 0.44
-     - 0.55
-     - 0.39
-   * - 01 to 10 through 00
-     - 0.16
-     - 0.22
-     - 0.15
-     - 0.21
-   * - 10 to 11
-     - 0.11
-     - 0.24
+     - 0.14
+     - 0.12
      - 0.12
      - 0.15
+   * - 10 to 01 through 11
+     - 0.82
+     - 0.88
+     - 0.61
+     - 0.57
+   * - 01 to 11
+     - 0.21
+     - 0.38
+     - 0.25
+     - 0.24
+   * - 11 to 01
+     - 0.19
+     - 0.18
+     - 0.18
+     - 0.19
+   * - 01 to 10 through 00
+     - 0.43
+     - 0.14
+     - 0.09
+     - 0.13
+   * - 10 to 11
+     - 0.12
+     - 0.18
+     - 0.11
+     - 0.16
 
 The flow (flow/) takes rtl/pa_seq.sv through the stock OpenROAD flow for sky130hd with the slow (ss,
 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, a 25 ns clock and a 5% derate. The flow

@@ -358,7 +358,7 @@ Findings
        model bench with the supply current, and the datasheet tabulates every mode at every
        corner beside Table 1 of the 802.11ax characterization of the 130 nm design.
      - the row gain_low at every corner (least 1.12 dB, ff_hot), pae_order_med at every corner
-       (1.43 to 1.55) with its 1.5 design target as the stretch row pae_order_med_aim, the
+       (1.43 to 1.55, sign-off run of commit 27a6dcd) with its 1.5 design target as the stretch row pae_order_med_aim, the
        benches model_med and model_low, and make crossings (Corner crossings).
    * - R37
      - Checked, holds: with the compensation pfets replaced by linear MIMs of their quiescent
@@ -388,14 +388,14 @@ Findings
      - The densities were chosen under the step. A first choice, low at 2 and medium at 0.67
        times, still gave 2.0 dB at tt (Design failures, section Mode step under 3 dB with the
        first densities), so low came down to 1.83 and medium went up to 0.92 times.
-     - the rows function and function_typical at every corner (least step 5.03 dB, tt), and the
+     - the rows function and function_typical at every corner (least step 5.05 dB, tt), and the
        wake bench at every crossing in make crossings.
    * - R39
      - Low mode cannot beat medium mode in PAE at any density, because a unit's gm rises only
        about 1.45 times when its current doubles.
      - target unreachable
      - No row binds low against medium. model_low prints its PAE under the signal against medium
-       mode's at its own EVM-limited output (pae_order, 0.25 to 0.75 in the sign-off run) and its
+       mode's at its own EVM-limited output (pae_order, 0.26 to 0.73 in the sign-off run of commit 27a6dcd) and its
        supply power there, which is its use. The PAE order target holds for medium against high.
      - model_low's pae_order and supply_evm_limit_mw at every corner (datasheet, section Modes
        under the 802.11ax signal), and the row pae_order_med.
@@ -405,7 +405,7 @@ Findings
      - medium
      - No switched load. Low mode runs at 1.83 times high mode's density.
      - stress and stress_temperatures at every corner at -40 C and 85 C (0.1765 V at ss_cold at
-       -40 C), and gain_low at every corner.
+       -40 C, sign-off run of commit 27a6dcd), and gain_low at every corner.
    * - R42
      - A bias switched by the enables runs ahead of the cascode-gate ramp, 7 to 9.5 dB off the
        settled gains through a mode step.
@@ -415,6 +415,6 @@ Findings
        the gain dip 3.7 dB through a medium to low step, so the replica is twice as wide at the
        same densities and cg falls over about 15 ns (Design failures, section Gain dip through a
        mode step).
-     - the row mode_step_gain at every corner (0.57 to 0.88 dB against 1 dB) on the wake bench,
+     - the row mode_step_gain at every corner (0.58 to 0.88 dB against 1 dB, sign-off run of commit 27a6dcd) on the wake bench,
        which steps through all six changes between the active modes with the two-bit steps'
        bits 30 ns apart, and the wake bench at every crossing.

@@ -117,13 +117,13 @@ Size and run times
 ------------------
 
 The core is 416.25 um by 95.7 um (39,835 um2 as signoff reports it in ``make signoff`` on commit
-db2a003), with a unit column 35.2 um wide. Magic extracts 2.93 pF of wiring capacitance in all in
+27a6dcd), with a unit column 35.2 um wide. Magic extracts 2.93 pF of wiring capacitance in all in
 that run (3.34 pF with the first drain straps).
 
 Sign-off
 --------
 
-``signoff run signoff/pa_core.toml`` ends SIGNOFF PASS in ``make signoff`` on commit db2a003: zero
+``signoff run signoff/pa_core.toml`` ends SIGNOFF PASS in ``make signoff`` on commit 27a6dcd: zero
 violations in the kit's KLayout deck (one thread) and in Magic's full rules, LVS matches 77 devices
 and 13 ports, pex writes the netlist with 2.93 pF of wiring, the planted fault is caught by LVS, and
 the row half_balance holds at every corner. Its bench, ``benches/core.sp``, biases the
@@ -171,7 +171,7 @@ The macro on the extracted core
 
 ``make extract`` runs ``signoff extract signoff/pa_core.toml pa_core`` and merges each device's
 parallel fingers into one multi-finger device (pa/netlist.py), which turns the 933 MOSFETs of the
-extraction of commit db2a003 back into 70 and brings a bench's run time near the schematic's. Finger
+extraction of commit 27a6dcd back into 70 and brings a bench's run time near the schematic's. Finger
 by finger, the wake bench took 30 minutes at tt. The extracted net names differ from the schematic's
 (xu4a_midp for xu4a.midp), so the decks save both spellings and ``pa.tone`` matches either. The runs
 on the extracted core and their figures are in the Extracted core note.

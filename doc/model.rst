@@ -30,7 +30,7 @@ highest point's. The bench prints the share of signal samples that fall above th
 sample of the EVM signal does, it leaves EVM unprinted, so that the evm row is not measured and
 fails, while the model's agreement with the transistors is still judged. In high mode the sweep
 reaches +12 dBm, 8 dB or more past the model's IP1dB (-0.2 to 3.9 dBm over the locked corners in the
-sign-off run of commit db2a003), so that the EVM signal of a part whose gain has collapsed stays
+sign-off run of commit 27a6dcd), so that the EVM signal of a part whose gain has collapsed stays
 inside it: under the planted fault feed_coil_decimal the gain is 3.7 dB at ff_hot, and with a
 +10 dBm top the EVM signal's peaks passed the sweep there (model bench on a patched copy, commit
 8dc1c83). A fit that never falls 1 dB leaves the model's OP1dB unprinted and holds the check's tone
@@ -77,7 +77,7 @@ medium, medium for low) at the same corner, without the noise run and the check.
 Medium and low mode have less gain than high mode, so they need more drive for the same output.
 At tt the mean input is 4.3 dBm at medium mode's 12 dBm mask point and 2.5 dBm at low mode's 3 dBm
 EVM point, and the signal's peaks lie 10.8 dB above its mean, past a +12 dBm top (model_med and
-model_low in the sign-off run of commit db2a003). On commit 9ed13bf, before the mode-set bias, a
+model_low in the sign-off run of commit 27a6dcd). On commit 9ed13bf, before the mode-set bias, a
 low-mode sweep cut at +12 dBm left 0.21% of the 3 dBm EVM signal above it at tt. Their sweep
 therefore goes on to +20 dBm, 10 dB or more past their compression (IP1dB at most 9.8 dBm in
 medium and -1.7 dBm in low mode over the locked corners, same run), and no sample of the signal
@@ -211,7 +211,7 @@ Limits of the estimate
   the kit gives them negative thermal noise: the onb pull-down (XMN3) of the enable drivers and
   switches of the bias reference such as XMS2, and in medium and low mode also the pull-downs on
   the off cells' enable and cascode gate. How many depends on the mode and the corner (none to
-  seven in the sign-off run of commit db2a003). They are left out and named in the log. None of them
+  seven in the sign-off run of commit 27a6dcd). They are left out and named in the log. None of them
   is in the signal path. Noise that rises with drive is not modelled. At 3 dBm in 80 MHz the
   estimate is more than 75 dB below the signal, so it does not set the EVM.
 - The three modes are modelled at 2.45 GHz, without mismatch.
@@ -225,7 +225,7 @@ Limits of the estimate
 Figures
 -------
 
-Every figure below is from the model bench in the ``make signoff`` run on commit db2a003, with the
+Every figure below is from the model bench in the ``make signoff`` run on commit 27a6dcd, with the
 core extracted as in ``make extract``. EVM, mask margin and ACPR are from the model. The agreement
 and deviation figures compare the model with the transistors of the same run. The bench time is
 wall time with other benches running beside it.
@@ -307,10 +307,10 @@ wall time with other benches running beside it.
      - -154.0 dBm/Hz
    * - bench time, one ngspice thread
      -
-     - 48 s
-     - 43 s
-     - 42 s
-     - 62 s
+     - 44 s
+     - 59 s
+     - 60 s
+     - 58 s
 
 The largest op1db_err_db (0.20 dB at ss_cold) is mostly the linear reading of the transistors' 2 dB
 check points, because the held tone at the model's IP1dB agrees within 0.01 dB.
@@ -325,7 +325,7 @@ Figures of each mode
 ~~~~~~~~~~~~~~~~~~~~
 
 The per-mode figures below are from the benches model, model_med and model_low at tt and ss_hot in
-the ``make signoff`` run on commit db2a003, with the core extracted as in ``make extract``. They
+the ``make signoff`` run on commit 27a6dcd, with the core extracted as in ``make extract``. They
 are from the model, except the agreement figures, which compare it with the transistors of the
 same run. A dash marks a figure that the bench left unprinted, and the bench time is wall time
 with other benches running beside it.
@@ -460,12 +460,12 @@ with other benches running beside it.
      - 0.24%
      - 0.32%
    * - bench time, one ngspice thread
-     - 48 s
-     - 42 s
-     - 78 s
-     - 79 s
-     - 92 s
-     - 54 s
+     - 44 s
+     - 60 s
+     - 102 s
+     - 85 s
+     - 110 s
+     - 68 s
 
 When the secant search replaced the bisection (commit 9ed13bf), every figure that the high-mode
 bench printed before was unchanged to the fourth decimal against ``signoff sim signoff/pa.toml
@@ -491,7 +491,7 @@ The planted faults
 The [[fault]] feed_coil_unit writes the drain feed coils of pa_match_out in microhenries where
 nanohenries are meant (tests/faults/feed_coil_unit.patch, 2.2u for 2.2n), and its row is
 model_gain. The fault feed_coil_decimal drops the same coils' decimal point (22n for 2.2n), and its
-row is evm. In the ``make signoff`` run on commit db2a003 the model bench on the patched copies
+row is evm. In the ``make signoff`` run on commit 27a6dcd the model bench on the patched copies
 gave:
 
 .. list-table::

@@ -22,24 +22,48 @@ def drawn_cells(path):
     return [cell["name"] for cell in listed(path, "cell") if cell.get("layout") or cell.get("extracted")]
 
 
-def bench_lines(log, benches, corner):
+def bench_lines(log, benches, corner, spec=None):
     """Figures or the failure message of each bench, from the summary lines of signoff sim.
 
     A bench that a row runs at several settings (temp=-40) prints one line for each, which is
-    kept under the bench's name followed by the setting."""
+    kept under the bench's name followed by the setting. signoff shortens a long line to its
+    first figures and "and N more", and the whole set is then read from the bench's logs in the
+    run folder spec, which must hold exactly that many figures."""
     results = {}
     for line in log.splitlines():
         match = re.match(rf"(\w+) {re.escape(corner)}((?: \w+=[-+0-9.eE]+)*): (.*)$", line)
         if not match or match.group(1) not in benches:
             continue
-        parts = [part.strip() for part in match.group(3).split(", ")]
+        text = match.group(3)
+        more = re.fullmatch(r"(.*) and (\d+) more", text)
+        parts = [part.strip() for part in (more.group(1) if more else text).split(", ")]
         figures = [FIGURE.fullmatch(part) for part in parts]
         key = match.group(1) + match.group(2)
-        if all(figures):
-            results[key] = {found.group(1): found.group(2) for found in figures}
-        else:
-            results[key] = match.group(3)
+        if not all(figures):
+            results[key] = text
+            continue
+        found = {figure.group(1): figure.group(2) for figure in figures}
+        if more:
+            logged = logged_figures(spec, match.group(1), corner) if spec and not match.group(2) else {}
+            if len(logged) != len(found) + int(more.group(2)) or any(logged.get(name) is None for name in found):
+                results[key] = f"{text} (the bench's logs do not hold the figures the line leaves out)"
+                continue
+            found = logged
+        results[key] = found
     return results
+
+
+def logged_figures(spec, bench, corner):
+    """Figures printed as 'name = number' in a bench's logs of one corner, in order."""
+    figures = {}
+    for name in ("command.log", "post.log"):
+        path = pathlib.Path(spec) / bench / corner / name
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                found = re.fullmatch(r"([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", line.strip())
+                if found:
+                    figures[found.group(1)] = found.group(2)
+    return figures
 
 
 def judged_rows(table_path, rows):
@@ -103,7 +127,7 @@ def crossing_section(name, runs, benches, rows):
     else:
         lines += [f"It exited with {exit_code}.", ""]
 
-    results = bench_lines(log.read_text(errors="replace"), benches, name)
+    results = bench_lines(log.read_text(errors="replace"), benches, name, runs / name / "spec")
     judged = judged_rows(runs / name / "spec" / "table.md", rows)
     body = []
     failures, misses = [], []

@@ -222,3 +222,22 @@ def test_a_bench_missing_at_one_temperature_still_fails_when_no_line(tmp_path, m
             table=TABLE.replace("30.1", "61.0").replace("missed", "met"))
     assert generate() == 1
     assert "no operating point" in (tmp_path / "note.rst").read_text()
+
+
+def test_a_shortened_line_is_read_whole_from_the_bench_logs(tmp_path):
+    log = "model_med tt_low_vdd: gain_ss_db=7.5, evm_pct=4.4 and 2 more\n"
+    folder = tmp_path / "model_med" / "tt_low_vdd"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("fit point: drive -20 dBm\ngain_ss_db = 7.5\nevm_pct = 4.4\n"
+                                        "pae_order = 1.52\nnext_mode_pae_pct = 0.8\n")
+    results = crossings.bench_lines(log, ["model_med"], "tt_low_vdd", tmp_path)
+    assert results["model_med"] == {"gain_ss_db": "7.5", "evm_pct": "4.4", "pae_order": "1.52",
+                                    "next_mode_pae_pct": "0.8"}
+
+
+def test_a_shortened_line_without_its_logs_fails(tmp_path):
+    log = "model_med tt_low_vdd: gain_ss_db=7.5, evm_pct=4.4 and 2 more\n"
+    results = crossings.bench_lines(log, ["model_med"], "tt_low_vdd", tmp_path)
+    assert isinstance(results["model_med"], str)
+    results = crossings.bench_lines(log, ["model_med"], "tt_low_vdd")
+    assert isinstance(results["model_med"], str)
