@@ -288,9 +288,12 @@ def signal_powers(model, envelope):
     return float(np.mean(power)), float(np.mean(output)), float(np.mean(model.supply_w(drive)))
 
 
-def signal_pae_pct(model, envelope):
-    input_w, output_w, supply_w = signal_powers(model, envelope)
+def pae_pct(input_w, output_w, supply_w):
     return 100.0 * (output_w - input_w) / supply_w
+
+
+def signal_pae_pct(model, envelope):
+    return pae_pct(*signal_powers(model, envelope))
 
 
 def bisect(below, low, high, halvings):

@@ -8,7 +8,7 @@ from string import Template
 import numpy as np
 
 from pa import ofdm
-from pa.model import Drive, Model, ModelError, OutOfReach, amplitude_of, bisect, write_sweep
+from pa.model import Drive, Model, ModelError, OutOfReach, amplitude_of, bisect, pae_pct, write_sweep
 from pa.raw import RawError, read_raw
 from pa.rf import MeasureError, NoCompression, compression_point, fundamental
 
@@ -41,9 +41,9 @@ NEXT_MODE = {"medium": "high", "low": "medium"}
 def fit_levels(mode):
     """Available drive of a mode's fitting sweep. The check run falls between its points.
 
-    Medium and low mode compress at a higher drive than high mode (IP1dB 8.3 and 10.0 dBm
-    against 2.6 dBm at tt), so their sweep goes on to +20 dBm. At tt that keeps the top 10 dB
-    or more past compression and every sample of the 3 dBm EVM signal inside the sweep.
+    Medium and low mode have less gain than high mode, so the peaks of a signal at a given
+    mean output need more drive, and their sweep goes on to +20 dBm. At tt that keeps the top
+    10 dB or more past compression and every sample of the 3 dBm EVM signal inside the sweep.
     """
     return FIT_DBM if mode == "high" else LOWER_FIT_DBM
 
@@ -349,7 +349,7 @@ def power_at_limit(value_at, start_dbm, limit, step_db=1.0, steps=40, halvings=1
 def efficiency_at(drive, dbm):
     """PAE (%) and mean supply power (W) of the signal at a mean output, noise left out."""
     input_w, output_w, supply_w = drive.powers(drive.scale_for(dbm))
-    return 100.0 * (output_w - input_w) / supply_w, supply_w
+    return pae_pct(input_w, output_w, supply_w), supply_w
 
 
 def efficiency_figures(drive, figures):
