@@ -83,9 +83,23 @@ def measure(plot, tail=100e-9, hold=20e-9):
     before = settle_time(time, vcas, cas_edge, held, 0.01, stop=cell_edge)
     vcas_slow = plot.vector("vcas_slow")
     cas_slow = plot.vector("cas_en_slow")
+    cas_edge_slow = logic_edge(time, cas_slow)
     final_slow = window_mean(time, vcas_slow, end - tail, end)
-    alone = settle_time(time, vcas_slow, logic_edge(time, cas_slow), final_slow, 0.01)
+    alone = settle_time(time, vcas_slow, cas_edge_slow, final_slow, 0.01)
     figures["vcas_settle_ns"] = max(before, alone) * 1e9
+
+    # vcas while bias_en is high and cas_en still low, and the step that cas_en makes
+    lows, steps = [], []
+    cases = (("", vcas, cas_edge, held), ("_slow", vcas_slow, cas_edge_slow, final_slow))
+    for suffix, signal, edge, working in cases:
+        bias_edge = logic_edge(time, plot.vector("bias_en" + suffix))
+        if edge <= bias_edge + hold:
+            raise MeasureError(f"cas_en{suffix} rises before the bias{suffix} is up")
+        waiting = (time >= bias_edge) & (time <= edge)
+        lows.append(signal[waiting].max())
+        steps.append(working - window_mean(time, signal, edge - hold, edge))
+    figures["vcas_cas_low_v"] = max(lows)
+    figures["vcas_cas_step_v"] = min(steps)
 
     # all seven units switching at once
     drop, _ = droop(time, vcas, cell_edge, hold)

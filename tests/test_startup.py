@@ -21,10 +21,12 @@ def settling(at, final, tau):
 
 
 def startup_raw(path, tau_ref=20e-9, tau_ref_slow=40e-9, tau_cas=10e-9, tau_cas_slow=5e-9,
-                dip=0.03, tau_dip=20e-9, drop=None, bias_en=None, tau_rep=30e-9, tau_rep_slow=25e-9, step_up=0.0):
+                dip=0.03, tau_dip=20e-9, drop=None, bias_en=None, tau_rep=30e-9, tau_rep_slow=25e-9, step_up=0.0,
+                early=0.0, early_slow=0.0):
+    # early and early_slow are the part of vcas that comes up with bias_en instead of cas_en.
     bias, cas, cells = 0.2e-6, 0.5e-6, 0.65e-6
     bias_slow, cas_slow = 1.0e-6, 1.3e-6
-    vcas = settling(cas, VCAS, tau_cas)
+    vcas = settling(bias, early, tau_cas) + settling(cas, VCAS - early, tau_cas)
     vcas = vcas - np.where(TIME >= cells, dip * np.exp(-np.clip(TIME - cells, 0, None) / tau_dip), 0)
     columns = {
         "time": TIME,
@@ -36,7 +38,7 @@ def startup_raw(path, tau_ref=20e-9, tau_ref_slow=40e-9, tau_cas=10e-9, tau_cas_
         "i(ireplica)": settling(bias, IREPLICA, tau_rep) + settling(cells, step_up * IREPLICA, 5e-9),
         "v(bias_en_slow)": step(bias_slow),
         "v(cas_en_slow)": step(cas_slow),
-        "v(vcas_slow)": settling(cas_slow, VCAS, tau_cas_slow),
+        "v(vcas_slow)": settling(bias_slow, early_slow, tau_cas_slow) + settling(cas_slow, VCAS - early_slow, tau_cas_slow),
         "i(iref_slow)": settling(bias_slow, IREF, tau_ref_slow),
         "i(ireplica_slow)": settling(bias_slow, IREPLICA, tau_rep_slow),
     }
@@ -62,6 +64,27 @@ def test_known_settling(tmp_path, capsys):
     assert figures["iref_ua"] == pytest.approx(30, rel=1e-3)
     assert figures["iref_replica_ua"] == pytest.approx(300, rel=1e-3)
     assert figures["iref_replica_slow_ua"] == pytest.approx(300, rel=1e-3)
+    assert figures["vcas_cas_low_v"] == pytest.approx(0, abs=1e-9)
+    assert figures["vcas_cas_step_v"] == pytest.approx(VCAS, rel=1e-3)
+
+
+def test_vcas_up_with_bias_en_either_case(tmp_path, capsys):
+    # The case whose vcas comes up further with bias_en sets both figures, in either order.
+    for early, early_slow in ((1.4, 0.2), (0.2, 1.4)):
+        startup_raw(tmp_path / "a.raw", early=early, early_slow=early_slow)
+        code, figures = figures_of(tmp_path / "a.raw", capsys)
+        assert code == 0
+        assert figures["vcas_cas_low_v"] == pytest.approx(1.4, rel=1e-3)
+        assert figures["vcas_cas_step_v"] == pytest.approx(VCAS - 1.4, abs=1e-3)
+
+
+def test_cas_en_with_bias_en_fails(tmp_path, capsys):
+    # bias_en 10 ns before cas_en leaves no time in which to read vcas with cas_en low.
+    startup_raw(tmp_path / "a.raw", bias_en=step(0.49e-6))
+    code = startup.main(["--raw", str(tmp_path / "a.raw")])
+    printed = capsys.readouterr()
+    assert code == 1 and not printed_figures(printed.out)
+    assert "rises before" in printed.err
 
 
 def test_slow_replica_sets_the_settling_either_case(tmp_path, capsys):
