@@ -62,7 +62,7 @@ save v(rfinn) v(rfinp) v(rfoutn) v(rfoutp) v(vddpa) v(xdut.gn) v(xdut.gp) v(xdut
 + v(xdut.vbias) v(xdut.vcas) v(xdut.xbias.pgate) v(xdut.xbias.ngate) v(xdut.xbias.xref.rmid) v(xdut.xbias.xref.rmid2)
 + v(xdut.xbias.xref.agate) v(xdut.xbias.xref.adrn) v(xdut.xbias.xref.asrc) v(xdut.xbias.xref.tgate)
 + v(xdut.xbias.xref.tmid) v(xdut.xbias.xref.hmid) v(xdut.xbias.xref.odrn) v(xdut.xbias.xref.smid)
-+ v(xdut.xbias.xref.qdrn) v(xdut.xbias.qgate)
++ v(xdut.xbias.xref.qdrn) v(xdut.xbias.qgate) v(xdut.xbias.xref.fcas)
 + v(xdut.xcore.cg1) v(xdut.cg2) v(xdut.cg4) v(xdut.xin.an) v(xdut.xin.ap) v(xdut.xout.mn) v(xdut.xout.mp)
 + v(xdut.xbias.xfollow.cz) v(xdut.vcomp) v(xdut.xbias.xcomp.stack)
 + v(xdut.xcore.xu1.midn) v(xdut.xcore.xu1.midp) v(xdut.xcore.xu2a.midn) v(xdut.xcore.xu2a.midp)

@@ -157,23 +157,36 @@ XMP8 ihigh ogate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=16 L=4 nf=4 ad=2.32 
 XMW2 ihigh cg4 vbias vss sky130_fd_pr__nfet_05v0_nvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMN4 vbias benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCAS REPLICA STACK
-* Follower copy and cascode replica over a knee resistor, enabled by bias_en
-* so that rcas also serves the vbias replica before cas_en. The knee drop
+* VCAS REPLICA STACKS
+* Follower copy and cascode replica over a knee resistor. The knee drop
 * stands for the input device's drain at quiescent and puts vcas at 1.57 to
 * 1.69 V over the corners.
+* There are two equal stacks. The one that bias_en enables gives rcas to the
+* vbias replica before cas_en. The follower's gate fgate has a stack of its
+* own that waits for cas_en, because a follower gate already up with bias_en
+* closes the follower loop against its off clamp and lifts vcas with the bias.
 * XMR2 and XMF1 are native devices because a 5 V nfet with its source at vcas
 * needs 1.3 V of Vgs with body effect, which leaves XMP5 no headroom at 3.0 V.
 * L = 2 um holds XMF1's leakage in power-down under 0.5 uA at ff_hot.
 XMP5 stack pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 Iref
-XMP6 fgate benb stack vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 fgate fgate rcas vss sky130_fd_pr__nfet_05v0_nvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ half of XMF1, at half its current
+XMP6 rgate benb stack vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2 rgate rgate rcas vss sky130_fd_pr__nfet_05v0_nvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ half of XMF1, at half its current
 XMR3 rcas rcas knee vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 1/20 of the unit cascode
-XR2 knee vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ vcas 1.69 V at tt
-XMN5 fgate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR2 knee vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ rcas 1.69 V at tt
+XMN5 rgate benb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* replica stack off
-* While bias_en is low the mirror current is dumped to vss. Left open, the
+* follower stack
+XMP5F fstack pgate vddpa vddpa sky130_fd_pr__pfet_g5v0d10v5 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as XMP5
+XMP6F fgate cenb fstack vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR2F fgate fgate fcas vss sky130_fd_pr__nfet_05v0_nvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ as XMR2
+XMR3F fcas fcas fknee vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as XMR3
+XR2F fknee vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ vcas 1.69 V at tt
+XCF fcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds fcas as XMC1's gate holds rcas; vcas loop 64.1 degrees at ff_hot, 54.1 without (loop bench)
+XMN5F fgate cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica stacks off
+* While a stack is off its mirror current is dumped to vss. Left open, the
 * drain would rise to VDDPA and kick pgate through the triode Cgd.
 XMD1 stack ben vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD1F fstack cen vss vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pa_bias_ref
