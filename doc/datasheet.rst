@@ -75,6 +75,10 @@ On pd falling, pa_seq raises bias_en, waits 12 cycles (300 ns), raises cas_en, w
 once, cas_en a cycle later and bias_en a cycle after that. In power-down the sequencer gates its
 own clock, so only its pd synchroniser toggles.
 
+bias_en starts the references and vbias. vcas stays at vss until cas_en, at most 1.3 mV at the
+locked corners, and cas_en raises it to within 1% of its working level in 21 to 86 ns (startup
+bench, rows vcas_before_cas and vcas_cas_step).
+
 Plots
 -----
 
@@ -85,7 +89,7 @@ Plots
 
 The high-mode AM-AM and AM-PM at each corner. No corner expands by more than 0.02 dB before it
 compresses. Up to the step nearest 14 dBm output the phase moves by 4.6 degrees at tt, 1.8 at
-ss_cold, 5.4 at ss_hot and 5.7 at ff_hot (tone bench, sign-off run of commit 27a6dcd).
+ss_cold, 5.4 at ss_hot and 5.7 at ff_hot (tone bench, sign-off run of commit e88ae83).
 
 .. image:: pae_modes.png
 
@@ -97,12 +101,12 @@ marks each mode's EVM-limited output.
 
 The wake-up from power-down in high mode, then the six steps between the active modes in the
 order 11, 10, 01, 11, 01, 10, 11, with the tone at -20 dBm available (wake bench at tt, sign-off
-run of commit 27a6dcd).
+run of commit e88ae83).
 
 .. image:: evm.png
 
 EVM from the model at each corner against average output power. At 3 dBm it is 1.4% at tt and 1.9%
-at ss_hot, the worst corner (model bench, sign-off run of commit 27a6dcd), against the
+at ss_hot, the worst corner (model bench, sign-off run of commit e88ae83), against the
 specification's 2.51%. The output power at which EVM reaches 2.51% is the row evm_limited_power in
 the figures table.
 
@@ -118,7 +122,7 @@ Figures without a row
 ---------------------
 
 These figures are printed by the benches but judged by no row. They are from the same sign-off
-run as the figures table below (commit 27a6dcd), on the extracted core with the other blocks from
+run as the figures table below (commit e88ae83), on the extracted core with the other blocks from
 their schematics, except the model's, which come from its fit at each corner. The worst corner is
 taken over tt, ss_cold, ss_hot and ff_hot.
 
@@ -143,7 +147,7 @@ taken over tt, ss_cold, ss_hot and ff_hot.
      - 17.69 dBm (ss_hot)
    * - AM-PM from -20 dBm available to the step nearest 14 dBm output
      - tone
-     - +4.63 degrees
+     - +4.62 degrees
      - +5.68 degrees (ff_hot)
    * - its split: gate, cascode source node, output
      - tone
@@ -159,12 +163,12 @@ taken over tt, ss_cold, ss_hot and ff_hot.
      - 777 uA (ss_hot) to 835 uA (ff_hot)
    * - vcas within 1% after cas_en
      - startup
-     - 5.6 ns
-     - 11.1 ns (ss_cold)
+     - 23.9 ns
+     - 85.7 ns (ss_cold)
    * - vcas droop, every unit switching on
      - startup
-     - 6 mV
-     - 83 mV (ss_cold)
+     - 5 mV
+     - 79 mV (ss_cold)
    * - ACPR at 12 dBm, from the model
      - model
      - -29.8 dBc
@@ -172,14 +176,14 @@ taken over tt, ss_cold, ss_hot and ff_hot.
    * - largest swept-point deviation of the model from the transistors, against the bench's own
        0.2 dB and 2 degrees
      - model
-     - 0.009 dB, 0.66 degrees
-     - 0.012 dB (ss_cold), 0.66 degrees (tt)
+     - 0.008 dB, 0.49 degrees
+     - 0.013 dB (ss_cold), 0.79 degrees (ss_cold)
 
 Sign-off
 --------
 
-The figures table below is from ``make signoff`` on commit 27a6dcd in the working tree, beside
-the lock. Its report is build/signoff/pa/report.json, and its decks and logs are under
+The figures table below is from ``make signoff`` on commit e88ae83 in a worktree of that commit,
+beside the lock. Its report is build/signoff/pa/report.json, and its decks and logs are under
 build/signoff/pa/spec/BENCH/CORNER. signoff's own table says "on the schematic" for these rows,
 because the blocks other than pa_core have no layout. Every locked row and every project row is
 met, op1db_mismatch and replica_mismatch at every locked corner, the five planted faults of that
@@ -199,7 +203,7 @@ and the planted layout fault drain_via3 caught by LVS. The core is 416 um by 96 
 Figures
 -------
 
-Every figure below is from the signoff run of make signoff on commit 27a6dcd, extracted core. A cell gives the worst value at that corner over its temperatures and over the mismatch samples where the row asks for them. An empty cell is a corner that the row does not name.
+Every figure below is from the signoff run of make signoff on commit e88ae83, extracted core. A cell gives the worst value at that corner over its temperatures and over the mismatch samples where the row asks for them. An empty cell is a corner that the row does not name.
 
 .. list-table::
    :header-rows: 1
@@ -221,21 +225,21 @@ Every figure below is from the signoff run of make signoff on commit 27a6dcd, ex
    * - op1db_high: high-mode output power at 1 dB compression into 100 ohm differential
      - at least 13 dBm
      - extracted core
-     - 17.049
-     - 15.887
+     - 17.048
+     - 15.886
      - 14.746
-     - 16.982
+     - 16.983
    * - pae_op1db: power-added efficiency at the high-mode OP1dB, all supplies counted
      - at least 15 %
      - extracted core
-     - 33.748
-     - 33.238
-     - 27.032
-     - 30.6
+     - 33.705
+     - 33.19
+     - 26.998
+     - 30.568
    * - pae_medium: medium-mode PAE at 3 dBm output
      - at least 8 % (stretch)
      - extracted core
-     - 4.3133
+     - 4.2935
      - 
      - 
      - 
@@ -249,31 +253,31 @@ Every figure below is from the signoff run of make signoff on commit 27a6dcd, ex
    * - stress: least margin of any device to its rated voltage under full drive (+8 dBm available), every mode, power-down, and power-down with VDD18 at 0 V
      - at least 0 V
      - extracted core
-     - 0.2839
+     - 0.284
      - 0.1765
-     - 0.232
+     - 0.2315
      - 0.3775
    * - balance: gain balance between the two halves of the high-mode amplifier, every mismatch sample
      - at most 0.5 dB
      - extracted core
-     - 0.14881
+     - 0.15426
      - 
      - 
      - 
    * - function_typical: the sequencer wakes the amplifier and steps it through high, medium and low mode; least gain step between modes
      - at least 3 dB
      - extracted core
-     - 5.0465
+     - 5.0466
      - 
      - 
      - 
    * - function: the same whole-circuit run at every corner
      - at least 3 dB
      - extracted core
-     - 5.0465
-     - 5.613
+     - 5.0466
+     - 5.6129
      - 5.4125
-     - 5.0572
+     - 5.0573
    * - wakeup: power-down release to high-mode gain within 0.5 dB of its final value, sequencer co-simulated
      - at most 1000 ns
      - extracted core
@@ -284,10 +288,10 @@ Every figure below is from the signoff run of make signoff on commit 27a6dcd, ex
    * - startup: self-biased reference within 2% of its final current after enable and after a slow supply ramp
      - at most 300 ns
      - extracted core
-     - 104.45
-     - 135.96
-     - 184.61
-     - 137.56
+     - 104.15
+     - 136.67
+     - 184.64
+     - 137.37
    * - pd_current: power-down current from every supply of the macro, the worse of VDD18 up and VDD18 at 0 V
      - at most 10 uA
      - extracted core
@@ -298,38 +302,38 @@ Every figure below is from the signoff run of make signoff on commit 27a6dcd, ex
    * - quiescent: high-mode quiescent power from every supply of the macro
      - at most 80 mW
      - extracted core
-     - 51.839
+     - 52.02
      - 
      - 
      - 
    * - evm: 80 MHz 256-QAM 802.11ax EVM at 3 dBm average output, high mode, from the model
      - at most 2.51 %
      - model
-     - 1.3912
-     - 1.3524
+     - 1.3911
+     - 1.3526
      - 1.9207
-     - 1.642
+     - 1.6417
    * - mask: 802.11ax 80 MHz spectral mask margin at 41 MHz offset, 12 dBm average output, high mode, from the model
      - at least 0 dB (stretch)
      - model
-     - 5.3122
-     - 5.031
-     - 3.9497
-     - 5.6577
+     - 5.3223
+     - 5.0318
+     - 3.9488
+     - 5.6282
    * - model_op1db: model OP1dB against the transistors, absolute difference
      - at most 0.5 dB
      - model
-     - 0.0942
-     - 0.2043
+     - 0.0944
+     - 0.2035
      - 0.0828
-     - 0.1651
+     - 0.167
    * - model_gain: model gain at compression against the transistors, absolute difference
      - at most 0.5 dB
      - model
-     - 0.0031
-     - 0.0017
-     - 0.0067
-     - 0.0069
+     - 0.0027
+     - 0.0019
+     - 0.0066
+     - 0.0073
    * - seq_bench: self-checking sequencer bench against its reference model
      - at most 0
      - RTL in Icarus
@@ -375,21 +379,21 @@ Every figure below is from the signoff run of make signoff on commit 27a6dcd, ex
    * - mode_step_gain: largest gain excursion outside the two settled gains through the six steps between high, medium and low mode, the two-bit steps with their bits 30 ns apart through 11 and through 00
      - at most 1 dB
      - extracted core
-     - 0.8174
-     - 0.8763
-     - 0.6103
-     - 0.575
+     - 0.8167
+     - 0.8757
+     - 0.6069
+     - 0.5798
    * - stress_sequence: least margin of any device to its rated voltage through a sequenced wake-up and power-down in high mode at full drive (+8 dBm available)
      - at least 0 V
      - extracted core
-     - 0.2198
-     - 0.1686
-     - 0.1686
-     - 0.2584
+     - 0.2177
+     - 0.1684
+     - 0.1684
+     - 0.2576
    * - stress_temperatures: least margin of any device to its rated voltage under full drive, every mode and power-down, at -40 C and 85 C
      - at least 0 V
      - extracted core
-     - 0.2513
+     - 0.2506
      - 0.1765
      - 0.1765
      - 0.3481
@@ -397,30 +401,44 @@ Every figure below is from the signoff run of make signoff on commit 27a6dcd, ex
      - at least 13 dBm
      - extracted core
      - 16.926
-     - 15.193
-     - 14.39
-     - 16.661
+     - 15.185
+     - 14.449
+     - 16.641
    * - replica_mismatch: sigma over mean of the vbias replica current over 30 fixed-seed mismatch samples, every corner
      - at most 0.015
      - extracted core
-     - 0.0099856
+     - 0.0099862
      - 0.013389
-     - 0.007785
-     - 0.0077434
+     - 0.0077855
+     - 0.0077441
+   * - vcas_before_cas: highest vcas while bias_en is high and cas_en low, enables through the kit's buffer, every cell off
+     - at most 0.1 V
+     - extracted core
+     - 0.0003
+     - 0.0001
+     - 0.0006
+     - 0.0013
+   * - vcas_cas_step: rise of vcas from just before cas_en to its level before the cells switch on (after a slow VDDPA ramp, its final level)
+     - at least 1.4 V
+     - extracted core
+     - 1.6941
+     - 1.6524
+     - 1.6077
+     - 1.5801
    * - quiescent_corners: high-mode quiescent power from every supply of the macro, design target at every corner
      - at most 100 mW (stretch)
      - extracted core
-     - 51.839
-     - 49.134
-     - 49.664
-     - 58.47
+     - 52.02
+     - 49.28
+     - 49.795
+     - 58.681
    * - vcas_loop: least phase margin of the vcas follower loop, probed between sense and force, with no cell, the 1x cell and every cell on
      - at least 45 deg
      - extracted core
-     - 70.005
-     - 133.48
-     - 82.905
-     - 62.994
+     - 68.729
+     - 133.88
+     - 79.46
+     - 64.131
    * - ref_loop: least phase margin of the transistor reference (vbias) and the threshold reference (vcas) loops
      - at least 45 deg
      - extracted core
@@ -431,50 +449,50 @@ Every figure below is from the signoff run of make signoff on commit 27a6dcd, ex
    * - model_gain_med: medium-mode model gain at compression against the transistors, absolute difference
      - at most 0.5 dB
      - model
-     - 0.0078
-     - 0.0046
-     - 0.0075
-     - 0.0025
+     - 0.0053
+     - 0.0016
+     - 0.0009
+     - 0.0024
    * - model_gain_low: low-mode model gain at compression against the transistors, absolute difference
      - at most 0.5 dB
      - model
      - 0.0008
-     - 0.0013
+     - 0.0012
      - 0.0018
      - 0.0027
    * - gain_low: low-mode small-signal gain at 2.45 GHz, one unit on at low mode's own density
      - at least 0 dB
      - extracted core
-     - 2.6157
-     - 3.8046
+     - 2.6154
+     - 3.8045
      - 2.1773
      - 1.1202
    * - evm_limited_power: high-mode average output power at which the model's EVM reaches 2.51%, design target at every corner
      - at least 8 dBm (stretch)
      - model
-     - 9.8579
-     - 9.5386
+     - 9.8599
+     - 9.5396
      - 5.9038
-     - 9.7788
+     - 9.7622
    * - pae_order_med: medium-mode PAE over high-mode PAE under the 802.11ax signal at medium mode's EVM-limited output power, from the model
      - at least 1
      - model
-     - 1.5248
-     - 1.4767
-     - 1.5507
-     - 1.4302
+     - 1.5207
+     - 1.4739
+     - 1.5474
+     - 1.4261
    * - pae_order_med_aim: medium-mode PAE over high-mode PAE at medium mode's EVM-limited output power, design target at every corner
      - at least 1.5 (stretch)
      - model
-     - 1.5248
-     - 1.4767
-     - 1.5507
-     - 1.4302
+     - 1.5207
+     - 1.4739
+     - 1.5474
+     - 1.4261
 
 Modes under the 802.11ax signal
 -------------------------------
 
-Every figure in this section is from the signoff run of make signoff on commit 27a6dcd, extracted core. It comes from the model of each mode (benches model_low, model_med and model), fitted at each corner to transistor runs on the extracted core of pa_core, under the 80 MHz 256-QAM 802.11ax signal of the evm row. The EVM-limited output is the mean output power at 2.51% EVM, the mask-limited output is the mean output at 0 dB margin to the 802.11ax 80 MHz spectral mask, and the supply power is the mean power drawn from every supply of the macro. A figure that the model did not reach is marked not reached.
+Every figure in this section is from the signoff run of make signoff on commit e88ae83, extracted core. It comes from the model of each mode (benches model_low, model_med and model), fitted at each corner to transistor runs on the extracted core of pa_core, under the 80 MHz 256-QAM 802.11ax signal of the evm row. The EVM-limited output is the mean output power at 2.51% EVM, the mask-limited output is the mean output at 0 dB margin to the 802.11ax 80 MHz spectral mask, and the supply power is the mean power drawn from every supply of the macro. A figure that the model did not reach is marked not reached.
 
 .. list-table:: Modes at tt
    :header-rows: 1
@@ -491,12 +509,12 @@ Every figure in this section is from the signoff run of make signoff on commit 2
    * - low
      - model
      - -7.9019
-     - 4.8042
-     - 10.0896
+     - 4.8120
+     - 10.0769
      - -1.3986
-     - -0.6214
-     - 0.2697
-     - 23.8239
+     - -0.6265
+     - 0.2677
+     - 24.0052
    * - low
      - Table 1
      - 11.8
@@ -508,13 +526,13 @@ Every figure in this section is from the signoff run of make signoff on commit 2
      - not given
    * - medium
      - model
-     - -3.6421
-     - 12.7476
-     - 17.3744
-     - 15.9947
-     - 19.4138
-     - 1.2022
-     - 29.8040
+     - -3.6411
+     - 12.7417
+     - 17.3730
+     - 15.9892
+     - 19.3436
+     - 1.1952
+     - 29.9859
    * - medium
      - Table 1
      - 15.6
@@ -526,13 +544,13 @@ Every figure in this section is from the signoff run of make signoff on commit 2
      - not given
    * - high
      - model
-     - 9.8579
-     - 14.0786
-     - 18.8839
-     - 17.1418
-     - 24.1920
-     - 12.7976
-     - 73.3838
+     - 9.8599
+     - 14.0933
+     - 18.9007
+     - 17.1416
+     - 24.1922
+     - 12.7705
+     - 73.5730
    * - high
      - Table 1
      - 17.7
@@ -558,12 +576,12 @@ Every figure in this section is from the signoff run of make signoff on commit 2
    * - low
      - model
      - -9.0894
-     - 3.6245
-     - 9.5811
-     - -2.3643
-     - 0.7663
-     - 0.3031
-     - 22.0214
+     - 3.6216
+     - 9.5852
+     - -2.3644
+     - 0.7644
+     - 0.3011
+     - 22.1671
    * - low
      - Table 1
      - 11.8
@@ -575,13 +593,13 @@ Every figure in this section is from the signoff run of make signoff on commit 2
      - not given
    * - medium
      - model
-     - 0.6694
-     - 12.1880
-     - 17.1599
+     - 0.6724
+     - 12.1870
+     - 17.1511
      - 14.3733
-     - 20.0168
-     - 3.2565
-     - 31.4710
+     - 19.9695
+     - 3.2433
+     - 31.6201
    * - medium
      - Table 1
      - 15.6
@@ -593,13 +611,13 @@ Every figure in this section is from the signoff run of make signoff on commit 2
      - not given
    * - high
      - model
-     - 9.5386
-     - 13.9321
-     - 18.7478
-     - 15.9978
-     - 26.0241
-     - 13.1660
-     - 66.8122
+     - 9.5396
+     - 13.9214
+     - 18.7508
+     - 15.9967
+     - 25.9439
+     - 13.1396
+     - 66.9614
    * - high
      - Table 1
      - 17.7
@@ -626,11 +644,11 @@ Every figure in this section is from the signoff run of make signoff on commit 2
      - model
      - -10.2896
      - 0.7544
-     - 7.3075
+     - 7.3092
      - -3.6903
-     - -1.1169
-     - 0.1458
-     - 21.2576
+     - -1.1119
+     - 0.1449
+     - 21.3890
    * - low
      - Table 1
      - 11.8
@@ -643,12 +661,12 @@ Every figure in this section is from the signoff run of make signoff on commit 2
    * - medium
      - model
      - -4.0845
-     - 10.1909
-     - 15.6999
-     - 11.7111
-     - 12.9338
-     - 1.1547
-     - 27.5944
+     - 10.1997
+     - 15.6991
+     - 11.7119
+     - 12.9167
+     - 1.1493
+     - 27.7258
    * - medium
      - Table 1
      - 15.6
@@ -661,12 +679,12 @@ Every figure in this section is from the signoff run of make signoff on commit 2
    * - high
      - model
      - 5.9038
-     - 13.5015
-     - 18.1451
-     - 14.9716
-     - 23.0524
-     - 6.4158
-     - 58.7063
+     - 13.4966
+     - 18.1516
+     - 14.9714
+     - 23.0053
+     - 6.4015
+     - 58.8375
    * - high
      - Table 1
      - 17.7
@@ -691,13 +709,13 @@ Every figure in this section is from the signoff run of make signoff on commit 2
      - supply at the EVM limit (mW)
    * - low
      - model
-     - -7.9556
-     - 3.6382
-     - 8.7217
-     - -1.4853
-     - -2.7103
-     - 0.1010
-     - 26.8410
+     - -7.9546
+     - 3.6333
+     - 8.7274
+     - -1.4852
+     - -2.6881
+     - 0.1002
+     - 27.0523
    * - low
      - Table 1
      - 11.8
@@ -709,13 +727,13 @@ Every figure in this section is from the signoff run of make signoff on commit 2
      - not given
    * - medium
      - model
-     - -4.0972
-     - 12.1333
-     - 16.7052
-     - 15.1264
-     - 14.4655
-     - 0.8962
-     - 33.0794
+     - -4.0952
+     - 12.1323
+     - 16.7177
+     - 15.1288
+     - 14.4254
+     - 0.8909
+     - 33.2916
    * - medium
      - Table 1
      - 15.6
@@ -727,13 +745,13 @@ Every figure in this section is from the signoff run of make signoff on commit 2
      - not given
    * - high
      - model
-     - 9.7788
-     - 14.0396
-     - 18.6285
-     - 16.9911
-     - 21.6570
-     - 11.2668
-     - 80.8038
+     - 9.7622
+     - 14.0376
+     - 18.6268
+     - 16.9923
+     - 21.6114
+     - 11.2049
+     - 80.9404
    * - high
      - Table 1
      - 17.7
@@ -753,17 +771,17 @@ The rows marked Table 1 are the three modes of the design in Characterization of
      - medium over high
      - low over medium
    * - tt
-     - 1.5248
-     - 0.5643
+     - 1.5207
+     - 0.5637
    * - ss_cold
-     - 1.4767
-     - 0.7322
+     - 1.4739
+     - 0.7314
    * - ss_hot
-     - 1.5507
-     - 0.4903
+     - 1.5474
+     - 0.4897
    * - ff_hot
-     - 1.4302
-     - 0.2607
+     - 1.4261
+     - 0.2604
 
 Each ratio is a mode's PAE over the next higher mode's PAE under the signal, both at the lower mode's own EVM-limited output. This table is printed only and binds nothing. The medium ratio is also the figure of the rows pae_order_med and pae_order_med_aim. No row reads the low ratio.
 
@@ -780,13 +798,13 @@ A mode meets EVM at every mean output up to its EVM-limited output. At each mean
      - mean supply power (mW)
    * - -20.00 to -7.90
      - low
-     - 22.8 to 23.8
+     - 23.0 to 24.0
    * - -7.90 to -3.64
      - medium
-     - 28.1 to 29.8
+     - 28.3 to 30.0
    * - -3.64 to 9.86
      - high
-     - 53.3 to 73.4
+     - 53.5 to 73.6
 
 .. list-table:: Mode selection at ss_cold
    :header-rows: 1
@@ -796,13 +814,13 @@ A mode meets EVM at every mean output up to its EVM-limited output. At each mean
      - mean supply power (mW)
    * - -20.00 to -9.09
      - low
-     - 21.4 to 22.0
+     - 21.6 to 22.2
    * - -9.09 to 0.67
      - medium
-     - 26.3 to 31.5
+     - 26.5 to 31.6
    * - 0.67 to 9.54
      - high
-     - 51.9 to 66.9
+     - 52.0 to 67.0
 
 .. list-table:: Mode selection at ss_hot
    :header-rows: 1
@@ -812,13 +830,13 @@ A mode meets EVM at every mean output up to its EVM-limited output. At each mean
      - mean supply power (mW)
    * - -20.00 to -10.29
      - low
-     - 20.8 to 21.3
+     - 21.0 to 21.4
    * - -10.29 to -4.08
      - medium
-     - 25.8 to 27.6
+     - 26.0 to 27.7
    * - -4.08 to 5.90
      - high
-     - 50.9 to 58.7
+     - 51.0 to 58.9
 
 .. list-table:: Mode selection at ff_hot
    :header-rows: 1
@@ -826,12 +844,12 @@ A mode meets EVM at every mean output up to its EVM-limited output. At each mean
    * - mean output (dBm)
      - mode
      - mean supply power (mW)
-   * - -20.00 to -7.96
+   * - -20.00 to -7.95
      - low
-     - 25.8 to 26.8
-   * - -7.96 to -4.10
+     - 26.1 to 27.1
+   * - -7.95 to -4.10
      - medium
-     - 31.5 to 33.1
-   * - -4.10 to 9.78
+     - 31.7 to 33.3
+   * - -4.10 to 9.76
      - high
-     - 59.7 to 80.9
+     - 59.9 to 81.0

@@ -482,3 +482,24 @@ inside medium mode's settled window at ss_hot and by 0.11 dB at tt, so the settl
 that step's excursion were read off a moving trace, although every row passed. The holds are now
 375 ns when cells turn off (425 ns through 11), and the post script fails any settled window whose
 gain moves by more than 0.05 dB.
+
+vcas up with bias_en
+--------------------
+
+One vcas replica stack served both the vbias replica (rcas) and the follower's gate (fgate), and
+bias_en enabled it, so that rcas was defined before cas_en (R19). With bias_en high and cas_en low,
+XMF1 then had 2.3 V on its gate and vcas at its source, pulled fdrv down against the 1 um off
+clamp XMP9, and XMF2 lifted vcas against the 4 um pull-down XMN7. The follower regulated with the
+bias and cas_en did almost nothing. Before cas_en vcas read 1.80 V at tt, 1.56 V at ss_cold, 1.64 V
+at ss_hot and 1.92 V at ff_hot, and cas_en moved it by 9 to 96 mV (startup bench, rows
+vcas_before_cas and vcas_cas_step, on commit 11cd042). The startup bench's ``vcas_settle_ns`` had
+not shown it, because vcas was already within 1% when cas_en rose.
+
+- A 40 um pfet switch on cenb in XMF1's drain met both rows, but at ss_cold XMF1 already works
+  with 68 mV of Vds, and the switch took another 94 mV (node voltages from a copy of the startup
+  deck at ss_cold). vcas fell from 1.658 to 1.585 V, the droop when every unit switches on rose
+  from 83 to 151 mV and its recovery from 157 to 185 ns. It was not kept.
+- The fix is a second, equal stack for the follower's gate that cas_en enables, while the bias_en
+  stack keeps rcas alone. The loop's phase margin at ff_hot then fell from 63.0 to 54.1 degrees,
+  because fcas lacked the load of XMC1's gate that rcas carries, and a 0.2 pF MIM on fcas (XCF)
+  gives 64.1 degrees (loop bench).

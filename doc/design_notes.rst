@@ -89,8 +89,8 @@ resistor. A 5 V cascode (XMK2) keeps the thin drains under 1.95 V.
 
 XMO1 copies the reference into XMO3, and XMP4 (44 fingers against XMO3's 16) feeds the replica: two
 of the unit's 6 um fingers (XMR1) beside 6 um of nfet_01v8_lvt (XMR4), under a cascode replica
-(XMC1) whose gate is rcas, the vcas copy of the replica stack. bias_en enables rcas, so vbias is
-defined from bias_en on while vcas is still at 0 V (R19). The lvt part sets the process slope: its
+(XMC1) whose gate is rcas, from a copy of the vcas replica stack. bias_en enables that copy, so
+vbias is defined from bias_en on while vcas is still at 0 V (R19). The lvt part sets the process slope: its
 threshold falls further than the unit's from ss to ff, so the fast corners reach the replica
 current at a lower vbias and run the units at a lower density, where their OP1dB has room (R35).
 The replica current and vbias in high mode, with the second segment and the current step on (The
@@ -226,18 +226,24 @@ amplifies at every locked corner.
 
 The threshold reference sets vcas alone (R30). Its current is a 5 V nfet's Vgs (XMN1) over a
 res_high_po resistor (XR1), 30.4 uA at tt (startup bench, sign-off run), and it follows the
-resistor corner. 2 Iref from it runs through the vcas replica stack: the native follower copy XMR2,
-the cascode replica XMR3 (1/20 of the unit's cascode) and the knee resistor XR2. The knee drop
-stands for the input device's drain at quiescent. XMR2 is native because a 5 V nfet with its
-source at vcas needs about 1.3 V of Vgs with body effect, which would leave the stack's current
-source no headroom at 3.0 V.
+resistor corner. 2 Iref from it runs through each of two equal vcas replica stacks: a native
+follower copy (XMR2), a cascode replica (XMR3, 1/20 of the unit's cascode) and a knee resistor
+(XR2). The knee drop stands for the input device's drain at quiescent. XMR2 is native because a
+5 V nfet with its source at vcas needs about 1.3 V of Vgs with body effect, which would leave the
+stack's current source no headroom at 3.0 V.
+
+bias_en enables the first stack, which gives rcas to the vbias replica. The second stack
+(XMP5F to XR2F) gives the follower's gate fgate and is enabled by cas_en, so vcas stays at vss
+until cas_en and the wake-up runs in the order bias, cascode gates, cells. A 0.2 pF MIM (XCF) on
+its cascode node stands in for the load that XMC1's gate puts on rcas, and keeps the follower's
+phase margin (Design failures, section vcas up with bias_en).
 
 The vcas follower
 ~~~~~~~~~~~~~~~~~
 
 vcas is driven by a flipped follower that can source several mA into the cg nodes while idling at
-a fraction of a mA (R1). XMF1 (native, 64 um at L 2 um) runs at twice XMR2's width and current, so
-vcas sits on rcas, and its drain drives the PMOS XMF2 (180 um), which sources the cg charge. The
+a fraction of a mA (R1). XMF1 (native, 64 um at L 2 um) runs at twice XMR2F's width and current, so
+vcas sits on fcas, the follower stack's copy of rcas, and its drain drives the PMOS XMF2 (180 um), which sources the cg charge. The
 sense branch runs at 4 Iref, which keeps the drive node's pole clear of the crossover with every
 cell on. The drive node's pole still sits below the crossover that a bare capacitor at vcas would
 give, so the 39 pF reservoir XCV sits behind about 230 ohm (XRZ), whose zero gives the light loads
@@ -246,11 +252,12 @@ their phase. The enable switches in series with the cg bypasses do the same for 
 vcas is the cascode replica's Vgs over a knee resistor carrying 2 Iref. It reads 1.69 V at tt,
 1.66 V at ss_cold, 1.61 V at ss_hot and 1.58 V at ff_hot (startup bench). Above about 1.75 V at tt
 the follower's own devices leave saturation, and at ss_cold the follower's headroom is what limits
-the droop when every unit switches on. In the sign-off run the loop keeps at least 63.0 degrees
-of phase margin (loop bench, ff_hot), and vcas droops 6 mV at tt and 83 mV at ss_cold when every
-unit switches on (startup bench), over the 50 mV design target
-(``signoff/pending``). Both native devices are drawn at L 2 um to hold XMF1's
-leakage in power-down (Design failures, section Native follower leakage in power-down).
+the droop when every unit switches on. In the sign-off run of commit e88ae83 the loop keeps at
+least 64.1 degrees of phase margin (loop bench, ff_hot), and vcas droops 5 mV at tt and 79 mV at
+ss_cold when every unit switches on (startup bench), over the 50 mV design target
+(``signoff/pending``). vcas is within 1% of its level 24 ns after cas_en at tt and 86 ns at
+ss_cold, where the follower's headroom is least. Both native devices are drawn at L 2 um to hold
+XMF1's leakage in power-down (Design failures, section Native follower leakage in power-down).
 
 The vcomp generator
 ~~~~~~~~~~~~~~~~~~~

@@ -198,10 +198,12 @@ Findings
      - A vbias replica under a cascode whose gate is vcas has no current while cas_en is low, so vbias
        would rise toward VDDPA for the whole of T_BIAS and for a cycle at power-down.
      - high
-     - The replica's cascode gate is rcas, the vcas copy of the replica stack, which bias_en now
-       enables. vcas itself still follows cas_en.
+     - The replica's cascode gate is rcas, from a copy of the vcas replica stack that bias_en
+       enables. The follower's gate has an equal stack of its own that cas_en enables, so vcas
+       stays at vss until cas_en.
      - project row ``stress_sequence`` (stress_wake bench: the sequencer co-simulated, a wake-up and a
-       power-down in high mode at +8 dBm available, at every corner), and the stress row.
+       power-down in high mode at +8 dBm available, at every corner), the stress row, and the
+       project rows ``vcas_before_cas`` and ``vcas_cas_step`` (startup bench, every corner).
    * - R20
      - Psat of 16.5 dBm at ss_hot needs a class-AB peak of 45 to 55 mA a side, and the cascodes were
        sized for 30 mA, while wider cascodes cost coil loss.
