@@ -489,8 +489,8 @@ vcas up with bias_en
 One vcas replica stack served both the vbias replica (rcas) and the follower's gate (fgate), and
 bias_en enabled it, so that rcas was defined before cas_en (R19). With bias_en high and cas_en low,
 XMF1 then had 2.3 V on its gate and vcas at its source, pulled fdrv down against the 1 um off
-clamp XMP9, and XMF2 lifted vcas against the 4 um pull-down XMN7. The follower regulated with the
-bias and cas_en did almost nothing. Before cas_en vcas read 1.80 V at tt, 1.56 V at ss_cold, 1.64 V
+clamp XMP9, and XMF2 lifted vcas against the 4 um pull-down XMN7. The follower regulated as soon
+as the bias came up, and cas_en did almost nothing. Before cas_en vcas read 1.80 V at tt, 1.56 V at ss_cold, 1.64 V
 at ss_hot and 1.92 V at ff_hot, and cas_en moved it by 9 to 96 mV (startup bench, rows
 vcas_before_cas and vcas_cas_step, on commit 11cd042). The startup bench's ``vcas_settle_ns`` had
 not shown it, because vcas was already within 1% when cas_en rose.

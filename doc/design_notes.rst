@@ -90,9 +90,10 @@ resistor. A 5 V cascode (XMK2) keeps the thin drains under 1.95 V.
 XMO1 copies the reference into XMO3, and XMP4 (44 fingers against XMO3's 16) feeds the replica: two
 of the unit's 6 um fingers (XMR1) beside 6 um of nfet_01v8_lvt (XMR4), under a cascode replica
 (XMC1) whose gate is rcas, from a copy of the vcas replica stack. bias_en enables that copy, so
-vbias is defined from bias_en on while vcas is still at 0 V (R19). The lvt part sets the process slope: its
-threshold falls further than the unit's from ss to ff, so the fast corners reach the replica
-current at a lower vbias and run the units at a lower density, where their OP1dB has room (R35).
+vbias is defined from bias_en on while vcas is still at 0 V (R19). The lvt part sets the process
+slope: its threshold falls further than the unit's from ss to ff, so the fast corners reach the
+replica current at a lower vbias and run the units at a lower density, where their OP1dB has room
+(R35).
 The replica current and vbias in high mode, with the second segment and the current step on (The
 mode-set bias), are:
 
@@ -242,12 +243,13 @@ The vcas follower
 ~~~~~~~~~~~~~~~~~
 
 vcas is driven by a flipped follower that can source several mA into the cg nodes while idling at
-a fraction of a mA (R1). XMF1 (native, 64 um at L 2 um) runs at twice XMR2F's width and current, so
-vcas sits on fcas, the follower stack's copy of rcas, and its drain drives the PMOS XMF2 (180 um), which sources the cg charge. The
-sense branch runs at 4 Iref, which keeps the drive node's pole clear of the crossover with every
-cell on. The drive node's pole still sits below the crossover that a bare capacitor at vcas would
-give, so the 39 pF reservoir XCV sits behind about 230 ohm (XRZ), whose zero gives the light loads
-their phase. The enable switches in series with the cg bypasses do the same for the full load.
+a fraction of a mA (R1). XMF1 (native, 64 um at L 2 um) runs at twice XMR2F's width and current,
+so vcas sits on fcas, the follower stack's copy of rcas, and its drain drives the PMOS XMF2
+(180 um), which sources the cg charge. The sense branch runs at 4 Iref, which keeps the drive
+node's pole clear of the crossover with every cell on. The drive node's pole still sits below the
+crossover that a bare capacitor at vcas would give, so the 39 pF reservoir XCV sits behind about
+230 ohm (XRZ), whose zero gives the light loads their phase. The enable switches in series with
+the cg bypasses do the same for the full load.
 
 vcas is the cascode replica's Vgs over a knee resistor carrying 2 Iref. It reads 1.69 V at tt,
 1.66 V at ss_cold, 1.61 V at ss_hot and 1.58 V at ff_hot (startup bench). Above about 1.75 V at tt
