@@ -54,11 +54,13 @@ def measure(plot, tail=100e-9, hold=20e-9):
     # threshold reference (vcas) and transistor reference (vbias replica), judged until cas_en
     # The replica's scale follows the cells, so both currents are judged against the value held
     # before the cells switch on, and the printed current is the one at the end, in high mode.
+    suffixes = ("", "_slow")
+    bias_edges = {suffix: logic_edge(time, plot.vector("bias_en" + suffix)) for suffix in suffixes}
+    cas_edges = {suffix: logic_edge(time, plot.vector("cas_en" + suffix)) for suffix in suffixes}
+    cell_edge = logic_edge(time, plot.vector("cell_en"))
     settles = []
-    cells_on = logic_edge(time, plot.vector("cell_en"))
-    for suffix, held in (("", cells_on), ("_slow", end)):
-        edge = logic_edge(time, plot.vector("bias_en" + suffix))
-        cas_edge = logic_edge(time, plot.vector("cas_en" + suffix))
+    for suffix, held in zip(suffixes, (cell_edge, end)):
+        edge, cas_edge = bias_edges[suffix], cas_edges[suffix]
         if held - tail < cas_edge:
             raise MeasureError(f"the bias{suffix} is not held for {tail * 1e9:.0f} ns after cas_en")
         for name, current in (("iref", "iref"), ("iref_replica", "ireplica")):
@@ -73,26 +75,20 @@ def measure(plot, tail=100e-9, hold=20e-9):
 
     # vcas settle, with the cells off (slow case) and before the cells switch on
     vcas = plot.vector("vcas")
-    cas = plot.vector("cas_en")
-    cells = plot.vector("cell_en")
-    cas_edge = logic_edge(time, cas)
-    cell_edge = logic_edge(time, cells)
+    cas_edge = cas_edges[""]
     if cell_edge <= cas_edge + hold:
         raise MeasureError("the cells switch on before vcas can settle")
     held = window_mean(time, vcas, cell_edge - hold, cell_edge)
     before = settle_time(time, vcas, cas_edge, held, 0.01, stop=cell_edge)
     vcas_slow = plot.vector("vcas_slow")
-    cas_slow = plot.vector("cas_en_slow")
-    cas_edge_slow = logic_edge(time, cas_slow)
     final_slow = window_mean(time, vcas_slow, end - tail, end)
-    alone = settle_time(time, vcas_slow, cas_edge_slow, final_slow, 0.01)
+    alone = settle_time(time, vcas_slow, cas_edges["_slow"], final_slow, 0.01)
     figures["vcas_settle_ns"] = max(before, alone) * 1e9
 
     # vcas while bias_en is high and cas_en still low, and the step that cas_en makes
     lows, steps = [], []
-    cases = (("", vcas, cas_edge, held), ("_slow", vcas_slow, cas_edge_slow, final_slow))
-    for suffix, signal, edge, working in cases:
-        bias_edge = logic_edge(time, plot.vector("bias_en" + suffix))
+    for suffix, signal, working in zip(suffixes, (vcas, vcas_slow), (held, final_slow)):
+        bias_edge, edge = bias_edges[suffix], cas_edges[suffix]
         if edge <= bias_edge + hold:
             raise MeasureError(f"cas_en{suffix} rises before the bias{suffix} is up")
         waiting = (time >= bias_edge) & (time <= edge)
