@@ -77,7 +77,7 @@ own clock, so only its pd synchroniser toggles.
 
 bias_en starts the references and vbias. vcas stays at vss until cas_en, at most 1.3 mV at the
 locked corners, and cas_en raises it to within 1% of its working level in 21 to 86 ns (startup
-bench, rows vcas_before_cas and vcas_cas_step).
+bench, rows vcas_before_cas and vcas_cas_step, sign-off run of commit e88ae83).
 
 Plots
 -----

@@ -492,7 +492,9 @@ XMF1 then had 2.3 V on its gate and vcas at its source, pulled fdrv down against
 clamp XMP9, and XMF2 lifted vcas against the 4 um pull-down XMN7. The follower regulated as soon
 as the bias came up, and cas_en did almost nothing. Before cas_en vcas read 1.80 V at tt, 1.56 V at ss_cold, 1.64 V
 at ss_hot and 1.92 V at ff_hot, and cas_en moved it by 9 to 96 mV (startup bench, rows
-vcas_before_cas and vcas_cas_step, on commit 11cd042). The startup bench's ``vcas_settle_ns`` had
+vcas_before_cas and vcas_cas_step, ``signoff sim`` at each corner on commit 11cd042). Every figure
+in this note is from the extracted pa_core with the other blocks from their schematics, at the
+corner that it names. The startup bench's ``vcas_settle_ns`` had
 not shown it, because vcas was already within 1% when cas_en rose.
 
 - A 40 um pfet switch on cenb in XMF1's drain met both rows, but at ss_cold XMF1 already works
