@@ -181,7 +181,7 @@ XMP6F fgate cenb fstack vddpa sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.5
 XMR2F fgate fgate fcas vss sky130_fd_pr__nfet_05v0_nvt W=32 L=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ as XMR2
 XMR3F fcas fcas fknee vss sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ as XMR3
 XR2F fknee vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ vcas 1.69 V at tt
-XCF fcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds fcas as XMC1's gate holds rcas; vcas loop 64.1 degrees at ff_hot, 54.1 without (loop bench)
+XCF fcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ stands in for XMC1's gate on rcas; vcas loop 64.1 degrees at ff_hot, 54.1 without (loop bench)
 XMN5F fgate cenb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica stacks off
